@@ -1,0 +1,1 @@
+"""Honsar measurement and production code"""

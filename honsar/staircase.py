@@ -1,0 +1,66 @@
+"""Trip point of a comparator from one input staircase"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from honsar.waveforms import MeasurementError, crossings, read_table
+
+
+def decisions_at_edges(table, threshold_v):
+    """(input levels, decisions) of each evaluation: the input halfway through it, the decision at its end."""
+    time = table["time"]
+    starts = crossings(time, table["v(clk)"], threshold_v, rising=True)
+    ends = crossings(time, table["v(clk)"], threshold_v, rising=False)
+    ends = ends[ends > starts[0]] if len(starts) else ends
+    if len(ends) < 3:
+        raise MeasurementError(f"only {len(ends)} evaluations in the record")
+    middles = [(starts[starts < end][-1] + end) / 2 for end in ends]
+    levels = np.interp(middles, time, table["input_difference"])
+    decisions = (np.interp(ends, time, table["v(comp)"]) > threshold_v).astype(int)
+    return levels, decisions
+
+
+def trip_point(levels, decisions):
+    """The input at which decisions turn from 0 to 1, from the count of ones on a rising staircase.
+
+    A noisy comparator flips back and forth near its trip point; counting ones still gives the
+    mean trip point, where a search for the first 1 would be pulled by the noise.
+    """
+    levels, decisions = np.asarray(levels, dtype=float), np.asarray(decisions, dtype=int)
+    if len(levels) != len(decisions) or len(levels) < 3:
+        raise MeasurementError("a staircase needs as many decisions as levels, and at least three")
+    if not set(np.unique(decisions)) <= {0, 1}:
+        raise MeasurementError("a decision is neither 0 nor 1")
+    steps = np.diff(levels)
+    step = float(np.median(steps))
+    if step <= 0:
+        raise MeasurementError("the staircase does not rise")
+    if np.any(np.abs(steps - step) > 0.01 * step):
+        raise MeasurementError("the staircase's steps are not equal")
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise MeasurementError("the trip point lies outside the staircase")
+    return float(levels[-1] + step / 2 - step * np.sum(decisions))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Offset of a comparator from a staircase table")
+    parser.add_argument("table", help="wrdata table with time, input_difference, v(comp) and v(clk)")
+    parser.add_argument("--threshold", type=float, default=0.6, help="logic threshold, V")
+    parser.add_argument("--skip", type=int, default=1, help="evaluations to drop at the start, before the first level settles")
+    arguments = parser.parse_args(argv)
+    try:
+        table = read_table(arguments.table, ["time", "input_difference", "v(comp)", "v(clk)"])
+        levels, decisions = decisions_at_edges(table, arguments.threshold)
+        levels, decisions = levels[arguments.skip:], decisions[arguments.skip:]
+        print(f"staircase: {len(levels)} levels from {levels[0] * 1e3:+.3f} mV to {levels[-1] * 1e3:+.3f} mV, {int(np.sum(decisions))} ones")
+        print(f"offset_mv = {trip_point(levels, decisions) * 1e3:.4f}")
+    except MeasurementError as error:
+        print(f"staircase: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
