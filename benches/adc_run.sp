@@ -2,11 +2,8 @@ Honsar whole converter, consecutive conversions of a sine at 200 kS/s
 
 .param period=312.5n
 .param trim_code=15
-.param conversions=8
 .param amplitude=0.85
 .param frequency=21.875k
-.param start={4*period}
-.param stop={start+16*period*conversions+2*period}
 
 .include ../spice/honsar_comparator.spice
 .include ../spice/honsar_adc.spice
@@ -17,16 +14,22 @@ Honsar whole converter, consecutive conversions of a sine at 200 kS/s
 vinputp input_sourcep 0 sin(0.45 {amplitude/2} {frequency} 0 0 0)
 vinputn input_sourcen 0 sin(0.45 {-amplitude/2} {frequency} 0 0 0)
 
-.tran 0.5n {stop}
-.meas tran avdd_current avg i(vavdd) from={start} to={stop}
-.meas tran reference_current avg i(vreference_sense) from={start} to={stop}
-
 .control
+* Eight conversions after reset
+* Steps of up to 2 ns halve the run time against 0.5 ns and leave the codes as they were.
+let period = 312.5e-9
+let conversions = 8
+let start = 4 * period
+let stop = start + 16 * period * conversions + 2 * period
+tran 2n $&stop
+
+* Codes and currents
 set wr_singlescale
 set wr_vecnames
-run
 let input_difference = v(input_sourcep) - v(input_sourcen)
 wrdata adc_run.dat input_difference v(sample) v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+meas tran avdd_current avg i(vavdd) from=$&start to=$&stop
+meas tran reference_current avg i(vreference_sense) from=$&start to=$&stop
 let analog_ua = -1e6 * avdd_current + 1e6 * reference_current
 echo "analog_ua = $&analog_ua"
 .endc

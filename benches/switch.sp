@@ -149,6 +149,8 @@ let dac_settle_ns = settle_worst / 1n
 echo "ron_kohm = $&ron_kohm"
 echo "droop_lsb = $&droop_lsb"
 echo "injection_lsb = $&injection_lsb"
+let hold_error_lsb = droop_lsb + injection_lsb
+echo "hold_error_lsb = $&hold_error_lsb"
 echo "step_high_lsb = $&step_high_lsb"
 echo "step_low_lsb = $&step_low_lsb"
 echo "vcm_v = $&vcm_v"

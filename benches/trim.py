@@ -1,0 +1,52 @@
+"""Honsar production trim on one mismatch sample, then its residual offset"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from honsar import trim  # noqa: E402
+from honsar.comparator_bench import Comparator  # noqa: E402
+from honsar.waveforms import MeasurementError  # noqa: E402
+
+DECISIONS = 16
+
+
+def trim_comparator(comparator, log=print):
+    """Noise from .noise, then the production search on seeded noisy counts. Returns the trim result."""
+    noise = comparator.noise_rms(15)
+    log(f"trim: input-referred noise {noise * 1e3:.3f} mV rms, from .noise")
+    comparator.add_noise(noise)
+
+    def measure(code, decisions):
+        ones = comparator.count(code, decisions)
+        log(f"trim: code {code:2d}, {ones:2d} ones of {decisions}")
+        return f"code {code} decisions {decisions} ones {ones}"
+
+    result = trim.search(measure, noise, DECISIONS)
+    log(f"trim: code {result.code}, residual estimated from its count {result.residual_v * 1e3:+.3f} mV")
+    return result, noise
+
+
+def main():
+    comparator = Comparator(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result, noise = trim_comparator(comparator, lambda text: print(text, flush=True))
+        print("trim: residual staircase at the chosen code", flush=True)
+        residual = comparator.trip(-3e-3, 0.1e-3, 61, result.code)
+        print(f"trim_code = {result.code}")
+        print(f"estimated_residual_mv = {result.residual_v * 1e3:.4f}")
+        print(f"residual_mv = {abs(residual) * 1e3:.4f}")
+        print(f"within_1mv = {int(abs(residual) <= 1e-3)}")
+        print(f"within_half_mv = {int(abs(residual) <= 0.5e-3)}")
+    except MeasurementError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    finally:
+        comparator.close()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

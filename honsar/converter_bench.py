@@ -1,0 +1,78 @@
+"""Whole-converter runs for the command benches"""
+
+import subprocess
+from pathlib import Path
+
+from honsar.comparator_bench import ROOT, environment
+from honsar.conversion import LSB_V
+from honsar.waveforms import MeasurementError
+
+PERIOD_S = 312.5e-9
+
+# First tracking edge
+# Reset is released after three periods and the logic starts tracking at the next falling clock edge.
+FIRST_TRACK_S = 10e-9 + 3.5 * PERIOD_S
+
+DECK = """Honsar whole converter, eight held inputs
+.include {header}
+.include {netlist}
+.include {root}/spice/honsar_comparator.spice
+.include {root}/spice/honsar_adc.spice
+.param period={period}
+.param trim_code={code}
+.include {root}/benches/adc_source.inc
+{bridges}
+
+* Differential input about 0.45 V, one level a conversion
+vinputp input_sourcep 0 pwl({positive})
+vinputn input_sourcen 0 pwl({negative})
+
+.control
+tran 2n {stop:.6g}
+set wr_singlescale
+set wr_vecnames
+let input_difference = v(input_sourcep) - v(input_sourcen)
+wrdata held.dat input_difference v(sample) v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+.endc
+.end
+"""
+
+
+def mid_code_input(code):
+    """The differential input at the centre of a code."""
+    return (code - 511.5) * LSB_V
+
+
+def stepped_levels(levels_v, edge_s=1e-9):
+    """PWL points for each side: each level is applied, with a 1 ns edge, as its conversion starts tracking."""
+    points = []
+    for number, level in enumerate(levels_v):
+        if number:
+            start = FIRST_TRACK_S + 16 * PERIOD_S * number
+            points += [(start, levels_v[number - 1]), (start + edge_s, level)]
+        else:
+            points.append((0.0, level))
+    positive = " ".join(f"{time:.6g} {0.45 + level / 2:.6g}" for time, level in points)
+    negative = " ".join(f"{time:.6g} {0.45 - level / 2:.6g}" for time, level in points)
+    return positive, negative
+
+
+def run_held_inputs(folder, levels_v, code):
+    """Convert each level once, in consecutive conversions at 200 kS/s. Returns the table's path."""
+    folder = Path(folder)
+    vvp = folder / "honsar_sar_cosim.vvp"
+    vvp.unlink(missing_ok=True)
+    vvp.symlink_to(ROOT / "build" / "rtl" / "honsar_sar_cosim.vvp")
+    # ngspice lowers the case of a path in sim_args, so the shell is linked here under a plain name.
+    bridges = (ROOT / "benches" / "adc_bridges.inc").read_text().replace("$ROOT/build/rtl/honsar_sar_cosim.vvp", "./honsar_sar_cosim.vvp")
+    positive, negative = stepped_levels(levels_v)
+    stop = FIRST_TRACK_S + 16 * PERIOD_S * len(levels_v) + PERIOD_S
+    deck = folder / "held.sp"
+    deck.write_text(DECK.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"), root=ROOT,
+                                period=PERIOD_S, code=code, bridges=bridges, positive=positive, negative=negative, stop=stop))
+    with open(folder / "held.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "held.log").read_text(errors="replace")
+    if done.returncode or "Error" in text or "mismatched" in text:
+        raise MeasurementError(f"the converter run failed; see {folder / 'held.log'}")
+    return folder / "held.dat"

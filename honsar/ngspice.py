@@ -1,0 +1,73 @@
+"""An ngspice session driven through its pipe mode"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from honsar.waveforms import MeasurementError
+
+# Messages after which no figure of the session can be trusted
+FATAL = re.compile(r"(?i)^(error\b|.*timestep too small|.*singular matrix|.*simulation interrupted|.*doanalyses:)")
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)")
+
+
+class Session:
+    """One ngspice process that keeps its circuit, and so its mismatch sample, across analyses."""
+
+    def __init__(self, deck, log):
+        self.deck, self.log = Path(deck), open(log, "w")
+        self.marker = 0
+        self.process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-p", self.deck.name], cwd=self.deck.parent,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True, bufsize=1, env=os.environ | {"OMP_NUM_THREADS": "1"})
+        self.command("echo session started")
+
+    def command(self, *lines):
+        """Run control lines and return what ngspice printed for them."""
+        self.marker += 1
+        end = f"honsar-session-mark-{self.marker}"
+        for line in (*lines, f"echo {end}"):
+            self.log.write(f"> {line}\n")
+            self.process.stdin.write(line + "\n")
+        self.process.stdin.flush()
+
+        printed = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.flush()
+                raise MeasurementError(f"ngspice stopped during '{lines[0] if lines else ''}'; see {self.log.name}")
+            self.log.write(line)
+            text = line.rstrip("\n")
+            if end in text and not text.lstrip().startswith(">") and "echo" not in text:
+                break
+            words = text.split("->", 1)[-1].strip()
+            if FATAL.match(words):
+                self.log.flush()
+                raise MeasurementError(f"ngspice: {words}; see {self.log.name}")
+            printed.append(text)
+        self.log.flush()
+        return printed
+
+    def values(self, *lines):
+        """{name: number} of the 'name = number' lines that the control lines print."""
+        found = {}
+        for text in self.command(*lines):
+            match = VALUE.match(text.split("->", 1)[-1])
+            if match:
+                found[match[1].lower()] = float(match[2])
+        return found
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
