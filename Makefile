@@ -6,7 +6,7 @@ LEAF_CELLS := honsar_tgate honsar_vcm honsar_cdac honsar_preamp honsar_trimdac \
               honsar_strongarm honsar_srlatch honsar_clkbuf
 NETLISTS := $(LEAF_CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists rtl test pytest signoff clean
+.PHONY: all netlists rtl test pytest signoff sine clean
 
 all: netlists rtl
 
@@ -42,3 +42,8 @@ test: all pytest signoff
 
 clean:
 	rm -rf build
+
+# Convert a sine at typical on transistors
+sine: all
+	signoff sim signoff/honsar.toml adc_run --corner tt
+	$(PYTHON) -m honsar.conversion build/signoff/honsar.sim.adc_run/spec/adc_run/tt/adc_run.dat
