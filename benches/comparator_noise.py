@@ -1,13 +1,11 @@
 """Honsar comparator input-referred noise, an estimate from .noise"""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from honsar.comparator_bench import Comparator  # noqa: E402
-from honsar.waveforms import MeasurementError  # noqa: E402
+from honsar.comparator_bench import run_bench  # noqa: E402
 
 # Band of the estimate
 # ngspice's devices are silent in transient and it has no periodic noise analysis, so the figure is
@@ -16,19 +14,11 @@ LOWEST_HZ = 1e3
 HIGHEST_HZ = 1e9
 
 
-def main():
-    comparator = Comparator(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        print(f"comparator_noise: .noise from {LOWEST_HZ:g} Hz to {HIGHEST_HZ:g} Hz at trim code 15", flush=True)
-        noise = comparator.noise_rms(15, LOWEST_HZ, HIGHEST_HZ)
-        print(f"noise_mv = {noise * 1e3:.4f}")
-    except MeasurementError as error:
-        print(f"comparator_noise: {error}", file=sys.stderr)
-        return 1
-    finally:
-        comparator.close()
-    return 0
+def measure(comparator):
+    print(f"comparator_noise: .noise from {LOWEST_HZ:g} Hz to {HIGHEST_HZ:g} Hz at trim code 15", flush=True)
+    noise = comparator.noise_rms(15, LOWEST_HZ, HIGHEST_HZ)
+    print(f"noise_mv = {noise * 1e3:.4f}")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_bench("comparator_noise", measure))

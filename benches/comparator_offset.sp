@@ -16,7 +16,7 @@ Honsar comparator offset, one input staircase
 binputp input_sourcep 0 v=0.45+0.5*({lowest}+{step}*max(0,min({levels}-1,floor((time-{first_change})/{period})+1)))
 binputn input_sourcen 0 v=0.45-0.5*({lowest}+{step}*max(0,min({levels}-1,floor((time-{first_change})/{period})+1)))
 
-.tran 0.5n {stop}
+.tran 2n {stop}
 
 .control
 set wr_singlescale

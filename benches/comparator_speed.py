@@ -1,13 +1,11 @@
 """Honsar comparator resolve time about its trip point"""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from honsar.comparator_bench import Comparator  # noqa: E402
-from honsar.waveforms import MeasurementError  # noqa: E402
+from honsar.comparator_bench import run_bench  # noqa: E402
 
 # Trim codes either side of mid-scale
 # The trim DAC has no zero code, so each code leaves a systematic offset of half a step of one sign.
@@ -15,26 +13,18 @@ CODES = (15, 16)
 SWING_V = 0.9e-3
 
 
-def main():
-    comparator = Comparator(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        worst = 0.0
-        for code in CODES:
-            print(f"comparator_speed: staircase at trim code {code}", flush=True)
-            trip = comparator.trip(-3e-3, 0.1e-3, 61, code)
-            print(f"comparator_speed: trip point {trip * 1e3:+.3f} mV, inputs {SWING_V * 1e3:.1f} mV either side", flush=True)
-            times = comparator.resolve(trip, SWING_V, code)
-            print(f"comparator_speed: code {code} resolve times " + ", ".join(f"{time * 1e9:.2f} ns" for time in times), flush=True)
-            print(f"trip_code{code}_mv = {trip * 1e3:.4f}")
-            worst = max(worst, *times)
-        print(f"resolve_ns = {worst * 1e9:.3f}")
-    except MeasurementError as error:
-        print(f"comparator_speed: {error}", file=sys.stderr)
-        return 1
-    finally:
-        comparator.close()
-    return 0
+def measure(comparator):
+    worst = 0.0
+    for code in CODES:
+        print(f"comparator_speed: staircase at trim code {code}", flush=True)
+        trip = comparator.trip(-3e-3, 0.1e-3, 61, code)
+        print(f"comparator_speed: trip point {trip * 1e3:+.3f} mV, inputs {SWING_V * 1e3:.1f} mV either side", flush=True)
+        times = comparator.resolve(trip, SWING_V, code)
+        print(f"comparator_speed: code {code} resolve times " + ", ".join(f"{time * 1e9:.2f} ns" for time in times), flush=True)
+        print(f"trip_code{code}_mv = {trip * 1e3:.4f}")
+        worst = max(worst, *times)
+    print(f"resolve_ns = {worst * 1e9:.3f}")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_bench("comparator_speed", measure))

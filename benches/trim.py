@@ -1,14 +1,12 @@
 """Honsar production trim on one mismatch sample, then its residual offset"""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from honsar import trim  # noqa: E402
-from honsar.comparator_bench import Comparator  # noqa: E402
-from honsar.waveforms import MeasurementError  # noqa: E402
+from honsar.comparator_bench import run_bench  # noqa: E402
 
 DECISIONS = 16
 
@@ -29,24 +27,16 @@ def trim_comparator(comparator, log=print):
     return result, noise
 
 
-def main():
-    comparator = Comparator(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result, noise = trim_comparator(comparator, lambda text: print(text, flush=True))
-        print("trim: residual staircase at the chosen code", flush=True)
-        residual = comparator.trip(-3e-3, 0.1e-3, 61, result.code)
-        print(f"trim_code = {result.code}")
-        print(f"estimated_residual_mv = {result.residual_v * 1e3:.4f}")
-        print(f"residual_mv = {abs(residual) * 1e3:.4f}")
-        print(f"within_1mv = {int(abs(residual) <= 1e-3)}")
-        print(f"within_half_mv = {int(abs(residual) <= 0.5e-3)}")
-    except MeasurementError as error:
-        print(f"trim: {error}", file=sys.stderr)
-        return 1
-    finally:
-        comparator.close()
-    return 0
+def trim_and_check(comparator):
+    result, _ = trim_comparator(comparator, lambda text: print(text, flush=True))
+    print("trim: residual staircase at the chosen code", flush=True)
+    residual = comparator.trip(-3e-3, 0.1e-3, 61, result.code)
+    print(f"trim_code = {result.code}")
+    print(f"estimated_residual_mv = {result.residual_v * 1e3:.4f}")
+    print(f"residual_mv = {abs(residual) * 1e3:.4f}")
+    print(f"within_1mv = {int(abs(residual) <= 1e-3)}")
+    print(f"within_half_mv = {int(abs(residual) <= 0.5e-3)}")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_bench("trim", trim_and_check))

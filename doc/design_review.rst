@@ -17,8 +17,8 @@ The table gives each case, its severity, what was done about it, and the test or
    * - R1
      - The top-plate parasitic Cp is 30 fF to 60 fF a side. With a two-unit dummy the DAC is attenuated by 0.6% to 0.85%, which is 3 LSB at 0.79 V and clips a full-scale sine.
      - high
-     - No dummy. The unit is sized so that 2·Cu is near Cp, and Cp takes the dummy's place. The first cut uses a 3.8 um unit (22.3 fF) while the first-cut Cp estimate is near 65 fF (preamp 41 fF, switch 10.5 fF, wiring 14 fF), so a gain error of about 0.09% remains until Cu is set from a Cp measured at tt.
-     - ``adc_dc`` at every corner, with inputs at ±0.79 V; ``adc_run`` at tt. A bench that reads the DAC step at the top plate with the real comparator attached is not built yet and is listed in ``signoff/pending``.
+     - No dummy. The unit is sized so that 2·Cu is near Cp, and Cp takes the dummy's place. The first cut keeps a 3.8 um unit (22.3 fF), while ``dac_step`` reads Cp as 2.8 units at tt, so the bit-8 step is 0.075% short at tt and 0.14% at fast_hot. The row stays listed until Cu is set from that Cp.
+     - Rows ``dac_gain_error_low`` and ``dac_gain_error_high`` of ``dac_step`` at every corner; ``adc_dc`` at every corner, with inputs at ±0.79 V; ``adc_run`` at tt.
    * - R2
      - A short transmission gate is below threshold at 0.45 V at slow_cold, and one large enough to conduct leaks several LSB over the hold at fast_hot.
      - high
@@ -58,7 +58,7 @@ The table gives each case, its severity, what was done about it, and the test or
      - A binary search on the comparator's sign stops at the last code before the flip and can leave up to a whole step, more than 1 mV where the step is largest.
      - high
      - After the search the procedure compares the counts at the two codes around the flip and keeps the one nearer one half. Counts are made noisy by seeded trrandom sized from ``.noise``.
-     - ``tests/test_trim.py`` (the 1.75 mV case at a 1.19 mV step); the ``trim`` bench at slow_cold. Runs of the trim bench at 27 C and 85 C with mismatch are not built yet and are listed.
+     - ``tests/test_trim.py`` (the 1.75 mV case at a 1.19 mV step); the ``trim`` bench with 40 samples at slow_cold, and row ``trim_residual_nominal`` without mismatch at every corner. Runs at 27 C and 85 C with mismatch are not built yet and are listed.
    * - S2
      - A DC bench that holds each input over repeated conversions passes with a switch too slow for 200 kS/s, because nothing has to be acquired.
      - high

@@ -1,6 +1,7 @@
 """Comparator session for the command benches"""
 
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,11 @@ from honsar.waveforms import MeasurementError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_S = 312.5e-9
+
+# Largest time step
+# The step control refines the latch edges by itself. Against 0.5 ns, a staircase trip point at tt
+# came out the same and the resolve times within 5 ps, in two thirds of the time.
+STEP_S = 2e-9
 
 # Input level of evaluation k
 # mode 0 is a staircase from lowest in steps, mode 1 alternates by swing about center starting below it,
@@ -79,7 +85,7 @@ class Comparator:
         self.runs += 1
         table = f"run{self.runs}.dat"
         stop = 10e-9 + (evaluations - 0.5) * PERIOD_S + 20e-9
-        self.session.command(*lines, "set wr_singlescale", "set wr_vecnames", f"tran 0.5n {stop:.6g}",
+        self.session.command(*lines, "set wr_singlescale", "set wr_vecnames", f"tran {STEP_S:g} {stop:.6g}",
                              "let input_difference = v(input_level)",
                              f"wrdata {table} input_difference v(comp) v(clk)")
         return read_table(self.folder / table, ["time", "input_difference", "v(comp)", "v(clk)"])
@@ -129,3 +135,18 @@ class Comparator:
 
     def close(self):
         self.session.close()
+
+
+def run_bench(name, body):
+    """Run body(comparator) in the bench's folder. A failed measurement prints why, and the exit code is 1."""
+    comparator = None
+    try:
+        comparator = Comparator(os.environ.get("SIGNOFF_DIR", "."))
+        body(comparator)
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    finally:
+        if comparator:
+            comparator.close()
+    return 0
