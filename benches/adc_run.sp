@@ -16,7 +16,7 @@ vinputn input_sourcen 0 sin(0.45 {-amplitude/2} {frequency} 0 0 0)
 
 .control
 * Eight conversions after reset
-* Steps of up to 2 ns halve the run time against 0.5 ns and leave the codes as they were.
+* Steps of up to 2 ns cut the run time by a third against 0.5 ns and left the codes as they were.
 let period = 312.5e-9
 let conversions = 8
 let start = 4 * period

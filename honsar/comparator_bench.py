@@ -6,13 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
+from honsar.conversion import PERIOD_S
 from honsar.ngspice import Session
 from honsar.resolve import resolve_times
 from honsar.staircase import decisions_at_edges, trip_point
 from honsar.waveforms import MeasurementError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
-PERIOD_S = 312.5e-9
 
 # Largest time step
 # The step control refines the latch edges by itself. Against 0.5 ns, a staircase trip point at tt

@@ -4,10 +4,8 @@ import subprocess
 from pathlib import Path
 
 from honsar.comparator_bench import ROOT, environment
-from honsar.conversion import LSB_V
+from honsar.conversion import LSB_V, PERIOD_S
 from honsar.waveforms import MeasurementError
-
-PERIOD_S = 312.5e-9
 
 # First tracking edge
 # Reset is released after three periods and the logic starts tracking at the next falling clock edge.
