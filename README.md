@@ -18,19 +18,22 @@ The weak-inversion input pair is what sets the comparator apart. The loads' offs
 
 ## Results
 
-The figures below are from the schematic, with estimated wire loads. None is from an extracted layout yet, because the comparator is not drawn. Each names the bench and corner of the run that made it. Rows not met, and parts not built, are in `signoff/pending`, which CI prints.
+The figures below come from the CI run of commit a5f082c (`signoff run signoff/honsar.toml`, 24 minutes on 8 cores). Every one is from the schematic with estimated wire loads, and none is from an extracted layout yet, because the comparator is not drawn. Each names the bench and the corner that gave the worst value. Rows that are not met, and parts that are not built, are in `signoff/pending`, which CI prints.
 
-| Figure | Limit | Result | Run |
+| Figure | Limit | Result | Bench and corner |
 |---|---|---|---|
-| Largest code error, eight consecutive conversions of a sine | ≤ 2 LSB | 0.83 LSB | `adc_run`, tt, schematic |
-| Analog supply current at 200 kS/s | ≤ 30 uA | 11.9 uA | `adc_run`, tt, schematic |
-| Comparator offset sigma before trim, 40 samples | ≤ 3 mV | 1.95 mV | `comparator_offset`, tt, schematic |
-| Comparator resolve time for ±0.9 mV | ≤ 150 ns | 3.4 ns | `comparator_speed`, tt, schematic |
-| Comparator resolve time for ±0.9 mV | ≤ 150 ns | 3.8 ns | `comparator_speed`, slow_cold, schematic |
-| Comparator input-referred noise, an estimate from .noise | ≤ 0.4 mV | 0.30 mV | `comparator_noise`, tt, schematic |
-| Comparator input-referred noise, an estimate from .noise | ≤ 0.4 mV | 0.34 mV | `comparator_noise`, fast_hot, schematic |
+| Largest code error, eight consecutive conversions of a sine at 200 kS/s | ≤ 2 LSB | 0.83 LSB | `adc_run`, tt |
+| Analog supply current at 200 kS/s | ≤ 30 uA | 11.9 uA | `adc_run`, tt |
+| Largest code error, eight held inputs, trimmed at the corner | ≤ 2 LSB | 1 LSB | `adc_dc`, all three corners |
+| Comparator offset sigma before trim, 40 samples | ≤ 3 mV | 1.95 mV | `comparator_offset`, tt |
+| Samples within 1 mV after the production trim, of 40 | ≥ 95% | 100% | `trim`, slow_cold |
+| Samples within 0.5 mV after the production trim, of 40 (stretch) | ≥ 95% | 87.5% | `trim`, slow_cold |
+| Comparator resolve time for ±0.9 mV | ≤ 150 ns | 3.9 ns | `comparator_speed`, fast_hot |
+| Comparator input-referred noise, an estimate from .noise | ≤ 0.4 mV | 0.34 mV | `comparator_noise`, fast_hot |
+| Failed checks of the SAR logic bench, and outputs unknown after reset | 0 | 0 and 0 | `sar_logic` |
+| DAC bit-8 step against vref/2 | within ±0.05% | -0.14% | `dac_step`, fast_hot, listed as pending |
 
-The noise figure is the .noise of the preamplifier and trim DAC with the latch in reset. ngspice has no periodic noise analysis and its devices are silent in transient, so the StrongARM's own noise is not in it yet.
+The noise figure is the .noise of the preamplifier and trim DAC with the latch in reset. ngspice has no periodic noise analysis and its devices are silent in transient, so the StrongARM's own noise is not in it yet. The model rows (model agreement, SNDR, DNL) and the logic flow rows wait for the model and the OpenROAD script.
 
 ## Commands
 
