@@ -10,7 +10,7 @@ import numpy as np  # noqa: E402
 
 from benches.trim import trim_comparator  # noqa: E402
 from honsar import conversion  # noqa: E402
-from honsar.comparator_bench import Comparator  # noqa: E402
+from honsar.comparator_bench import Comparator, logic_threshold  # noqa: E402
 from honsar.converter_bench import mid_code_input, run_held_inputs  # noqa: E402
 from honsar.waveforms import MeasurementError, read_table  # noqa: E402
 
@@ -21,7 +21,6 @@ CODES = (961, 506, 62, 517, 813, 358, 210, 665)
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    threshold = float(os.environ.get("SIGNOFF_VDD", "1.2")) / 2
     try:
         comparator = Comparator(folder)
         try:
@@ -33,7 +32,7 @@ def main():
         print(f"adc_dc: converting {len(levels)} held inputs at trim code {result.code}", flush=True)
         table = read_table(run_held_inputs(folder, levels, result.code),
                            ["time", "input_difference", "v(sample)", "v(eoc)", *[f"v(d{bit})" for bit in range(conversion.DATA_BITS)]])
-        instants, codes = conversion.conversions(table, threshold)
+        instants, codes = conversion.conversions(table, logic_threshold())
         if len(codes) != len(levels):
             raise MeasurementError(f"{len(codes)} conversions finished, not {len(levels)}")
         errors = conversion.code_errors(codes, levels)

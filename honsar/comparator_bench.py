@@ -64,6 +64,11 @@ def environment(name):
     return value
 
 
+def logic_threshold():
+    """Half the supply of the run's corner, where a logic level is read."""
+    return float(environment("SIGNOFF_VDD")) / 2
+
+
 class Comparator:
     """The comparator with its bench fixture in one ngspice session, so that one mismatch sample holds throughout."""
 
@@ -93,22 +98,19 @@ class Comparator:
     def trip(self, lowest_v, step_v, levels, code):
         """Trip point from one rising staircase at a trim code."""
         table = self.run(levels, mode=0, lowest=lowest_v, step=step_v, levels=levels, trim_code=code)
-        threshold = float(os.environ.get("SIGNOFF_VDD", "1.2")) / 2
-        found, decisions = decisions_at_edges(table, threshold)
+        found, decisions = decisions_at_edges(table, logic_threshold())
         return trip_point(found[1:], decisions[1:])
 
     def count(self, code, decisions):
         """Ones among decisions with the inputs shorted, at a trim code."""
         table = self.run(decisions + 1, mode=2, center=0, trim_code=code)
-        threshold = float(os.environ.get("SIGNOFF_VDD", "1.2")) / 2
-        _, found = decisions_at_edges(table, threshold)
+        _, found = decisions_at_edges(table, logic_threshold())
         return int(np.sum(found[1:]))
 
     def resolve(self, center_v, swing_v, code):
         """Resolve times for inputs alternating by swing about center."""
         table = self.run(4, mode=1, center=center_v, swing=swing_v, trim_code=code)
-        threshold = float(os.environ.get("SIGNOFF_VDD", "1.2")) / 2
-        return resolve_times(table["time"], table["v(clk)"], table["v(comp)"], [0, 1, 0, 1], threshold, PERIOD_S)
+        return resolve_times(table["time"], table["v(clk)"], table["v(comp)"], [0, 1, 0, 1], logic_threshold(), PERIOD_S)
 
     def add_noise(self, sigma_v):
         """Give every later decision a seeded input noise of this rms."""
