@@ -10,18 +10,22 @@ Honsar whole converter, consecutive conversions of a sine at 200 kS/s
 .include adc_source.inc
 .include adc_bridges.inc
 
+* Tolerance
+* With the extracted comparator, reltol 1e-3 and steps of up to 10 ns gave the same eight codes of the held
+* inputs at tt as reltol 1e-4 and 2 ns steps, in a third of the time.
+.option reltol=1e-3
+
 * Sine, differential about 0.45 V
 vinputp input_sourcep 0 sin(0.45 {amplitude/2} {frequency} 0 0 0)
 vinputn input_sourcen 0 sin(0.45 {-amplitude/2} {frequency} 0 0 0)
 
 .control
 * Eight conversions after reset
-* Steps of up to 2 ns cut the run time by a third against 0.5 ns and left the codes as they were.
 let period = 312.5e-9
 let conversions = 8
 let start = 4 * period
 let stop = start + 16 * period * conversions + 2 * period
-tran 2n $&stop
+tran 2n $&stop 0 10n
 
 * Codes and currents
 set wr_singlescale

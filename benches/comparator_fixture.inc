@@ -28,8 +28,8 @@ rtrim4 trim_source4 trim4 1k
 * One kit MIM of the DAC's 1022 units stands for each held top plate.
 rinputp input_sourcep inp 500
 rinputn input_sourcen inn 500
-xplatep inp 0 cap_cmim w=121.6u l=121.6u
-xplaten inn 0 cap_cmim w=121.6u l=121.6u
+xplatep inp 0 cap_cmim w=161.6u l=161.6u
+xplaten inn 0 cap_cmim w=161.6u l=161.6u
 
 * Comparator
 xcomparator inp inn clk_comp trim4 trim3 trim2 trim1 trim0 ibias comp valid avdd 0 honsar_comparator

@@ -5,19 +5,24 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from honsar.comparator_bench import run_bench  # noqa: E402
+from honsar.comparator_bench import find_trip, run_bench  # noqa: E402
 
 # Trim codes either side of mid-scale
 # The trim DAC has no zero code, so each code leaves a systematic offset of half a step of one sign.
 CODES = (15, 16)
 SWING_V = 0.9e-3
 
+# Trip search
+# The trip at codes 15 and 16 lies within about a step of zero; a coarse staircase brackets it and a
+# fine one of 0.1 mV reads it.
+SEARCH = {"half_span_v": 1.5e-3, "coarse_step_v": 0.5e-3, "fine_step_v": 0.1e-3}
+
 
 def measure(comparator):
     worst = 0.0
     for code in CODES:
-        print(f"comparator_speed: staircase at trim code {code}", flush=True)
-        trip = comparator.trip(-3e-3, 0.1e-3, 61, code)
+        print(f"comparator_speed: staircases at trim code {code}", flush=True)
+        trip = find_trip(comparator, code, 0.0, **SEARCH)
         print(f"comparator_speed: trip point {trip * 1e3:+.3f} mV, inputs {SWING_V * 1e3:.1f} mV either side", flush=True)
         times = comparator.resolve(trip, SWING_V, code)
         print(f"comparator_speed: code {code} resolve times " + ", ".join(f"{time * 1e9:.2f} ns" for time in times), flush=True)

@@ -19,6 +19,10 @@ Rinp inp_source inp 40k
 Rinn inn_source inn 40k
 
 * Blocks under test
+* The comparator is drawn and its configurations list it whole, so this block bench reads the schematics
+* of the StrongARM and SR latch, with their estimated wire loads.
+.include ../build/netlists/honsar_strongarm.spice
+.include ../build/netlists/honsar_srlatch.spice
 xclock clk clk_comp clk_logic avdd 0 honsar_clkbuf
 xlatch inp inn clk_comp outp outn avdd 0 honsar_strongarm
 xsr outn outp q qb valid avdd 0 honsar_srlatch

@@ -16,9 +16,9 @@ eminus sourcen cm diff vss -0.5
 rsourcep sourcep topp 500
 rsourcen sourcen topn 500
 
-* capacitor DAC top plates, 22 pF a side
-cdacp topp vss 22p
-cdacn topn vss 22p
+* capacitor DAC top plates, 39 pF a side
+cdacp topp vss 39p
+cdacn topn vss 39p
 
 * zero-volt sensors for the input charge
 vsensep topp inp 0
@@ -38,6 +38,10 @@ rtrim3 trimsource3 t3 1k
 rtrim4 trimsource4 t4 1k
 
 * device under test
+* The comparator is drawn and its configurations list it whole, so this block bench reads the schematics
+* of its two cells, with their estimated wire loads.
+.include ../build/netlists/honsar_preamp.spice
+.include ../build/netlists/honsar_trimdac.spice
 xpreamp inp inn outp outn ibias bias avdd vss honsar_preamp
 xtrim outp outn t4 t3 t2 t1 t0 bias avdd vss honsar_trimdac
 
@@ -97,6 +101,9 @@ foreach trimcode 0 15 16 31
   let output_difference = v(outp) - v(outn)
   meas dc trip_v when output_difference=0
   set trip_$trimcode = $&trip_v
+  ac lin 1 1k 1k
+  let code_gain = mag(v(outp) - v(outn))
+  set gain_$trimcode = $&code_gain
 end
 let trim_step_mv = 1000 * abs(($trip_16) - ($trip_15))
 let trim_span_mv = 1000 * abs(($trip_0) - ($trip_31)) / 2
@@ -104,6 +111,43 @@ let trip_code15_mv = 1000 * ($trip_15)
 echo "trim_step_mv = $&trim_step_mv"
 echo "trim_span_mv = $&trim_span_mv"
 echo "trip_code15_mv = $&trip_code15_mv"
+
+* gain at the trim ends, where one load carries all the trim current and the other none (R4)
+let gain_code0 = $gain_0
+let gain_code31 = $gain_31
+let gain_trim_ends = (gain_code0 + gain_code31 - abs(gain_code0 - gain_code31)) / 2
+echo "gain_code0 = $&gain_code0"
+echo "gain_code31 = $&gain_code31"
+echo "gain_trim_ends = $&gain_trim_ends"
+
+* tail current over the supply range, at this corner's process and temperature (R5)
+* The trim pins follow the supply through vdd.
+alterparam code = 15
+echo "preamp_op: tail current at avdd = 1.08 V"
+alterparam vdd = 1.08
+reset
+op
+let supply_tail_ua = 1e6 * (@n.xpreamp.xmtail1.nsg13_lv_pmos[ids] + @n.xpreamp.xmtail2.nsg13_lv_pmos[ids] + @n.xpreamp.xmtail3.nsg13_lv_pmos[ids] + @n.xpreamp.xmtail4.nsg13_lv_pmos[ids] + @n.xpreamp.xmtail5.nsg13_lv_pmos[ids])
+set tail_low = $&supply_tail_ua
+echo "preamp_op: tail current at avdd = 1.2 V"
+alterparam vdd = 1.2
+reset
+op
+let supply_tail_ua = 1e6 * (@n.xpreamp.xmtail1.nsg13_lv_pmos[ids] + @n.xpreamp.xmtail2.nsg13_lv_pmos[ids] + @n.xpreamp.xmtail3.nsg13_lv_pmos[ids] + @n.xpreamp.xmtail4.nsg13_lv_pmos[ids] + @n.xpreamp.xmtail5.nsg13_lv_pmos[ids])
+set tail_nominal = $&supply_tail_ua
+echo "preamp_op: tail current at avdd = 1.32 V"
+alterparam vdd = 1.32
+reset
+op
+let supply_tail_ua = 1e6 * (@n.xpreamp.xmtail1.nsg13_lv_pmos[ids] + @n.xpreamp.xmtail2.nsg13_lv_pmos[ids] + @n.xpreamp.xmtail3.nsg13_lv_pmos[ids] + @n.xpreamp.xmtail4.nsg13_lv_pmos[ids] + @n.xpreamp.xmtail5.nsg13_lv_pmos[ids])
+set tail_high = $&supply_tail_ua
+let tail_low_supply_ua = $tail_low
+let tail_nominal_supply_ua = $tail_nominal
+let tail_high_supply_ua = $tail_high
+let tail_supply_change_pct = 100 * abs(tail_high_supply_ua - tail_low_supply_ua) / tail_nominal_supply_ua
+echo "tail_low_supply_ua = $&tail_low_supply_ua"
+echo "tail_high_supply_ua = $&tail_high_supply_ua"
+echo "tail_supply_change_pct = $&tail_supply_change_pct"
 .endc
 
 .end

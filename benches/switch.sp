@@ -11,7 +11,8 @@ creference_bypass reference_bypass 0 100n
 rreference_feed reference_bypass vref 2
 
 * Input through 500 ohm, with a step for the tracking run
-vinput input_level 0 0.45
+.param level=0.45
+vinput input_level 0 {level}
 vstep input_source input_level pulse(0 0 0.14u 1n 1n 10u 20u)
 rinput input_source in 500
 
@@ -53,12 +54,18 @@ vb0 dac_b0 0 {vdd}
 * Comparator input: gate of the preamplifier input pair and its wire, estimated
 ccomparator top 0 30f
 
+* Defined start
+* Each run starts tracking, with the top plate and the middle node at the input level. Without this the
+* operating point at slow_cold needed gmin stepping, and the held charge depended on how it converged.
+.nodeset v(top)={level} v(xswitch.middle)={level}
+
 .save v(top) v(in) v(vcm) v(avdd) i(vreference)
 
 .control
 let lsb = 1.8/1024
 let ron_worst = 0
 let droop_worst = 0
+let droop_full_scale = 0
 let step_high = -1
 let step_low = 1
 let vcm_level = 0
@@ -86,7 +93,8 @@ let const.vdd_level = v(avdd)
 
 * Tracking error after five clock cycles, full-scale step
 echo "switch: tracking, input step 0 V to 0.9 V"
-alter vinput dc = 0
+alterparam level = 0
+reset
 alter @vstep[pulse] = [ 0 0.9 0.14u 1n 1n 10u 20u ]
 tran 2n 1.7u
 meas tran top_tracked_v find v(top) at=1.699u
@@ -96,7 +104,8 @@ alter @vstep[pulse] = [ 0 0 0.14u 1n 1n 10u 20u ]
 * Hold droop at the two ends of the converted range
 foreach level 0.055 0.845
   echo "switch: hold droop, input $level V"
-  alter vinput dc = $level
+  alterparam level = $level
+  reset
   tran 2n 4.8u
   meas tran top_held_v find v(top) at=1.75u
   meas tran top_late_v find v(top) at=4.75u
@@ -106,10 +115,27 @@ foreach level 0.055 0.845
   end
 end
 
+* Droop at full scale over the first decision
+* A top plate at a rail holds there for one clock period only, until the first DAC move takes it toward
+* vcm. There the inner NMOS (at 0 V) and the PMOS well junction (at 0.9 V) leak most.
+foreach level 0 0.9
+  echo "switch: hold droop over one period, input $level V"
+  alterparam level = $level
+  reset
+  tran 2n 2.1u
+  meas tran top_held_v find v(top) at=1.75u
+  meas tran top_late_v find v(top) at=2.0625u
+  let droop = abs(top_late_v - top_held_v)
+  if droop > const.droop_full_scale
+    let const.droop_full_scale = droop
+  end
+end
+
 * Charge injection spread over inputs 0, 0.45 and 0.9 V
 foreach level 0 0.45 0.9
   echo "switch: switch-off step, input $level V"
-  alter vinput dc = $level
+  alterparam level = $level
+  reset
   tran 1n 1.8u
   meas tran top_tracking_v find v(top) at=1.69u
   meas tran top_held_v find v(top) at=1.75u
@@ -124,7 +150,8 @@ end
 
 * DAC settling: bit 8 a half to vss at 1.8 us, b half to vref at 2 us
 echo "switch: DAC bit 8 settling on the held top plate"
-alter vinput dc = 0.45
+alterparam level = 0.45
+reset
 alter @va8[pulse] = [ 0 $&const.vdd_level 1.8u 150p 150p 1u 10u ]
 alter @vb8[pulse] = [ $&const.vdd_level 0 2u 150p 150p 1u 10u ]
 tran 1n 2.2u
@@ -148,6 +175,8 @@ let track_error_lsb = track_error / lsb
 let dac_settle_ns = settle_worst / 1n
 echo "ron_kohm = $&ron_kohm"
 echo "droop_lsb = $&droop_lsb"
+let full_scale_droop_lsb = droop_full_scale / lsb
+echo "full_scale_droop_lsb = $&full_scale_droop_lsb"
 echo "injection_lsb = $&injection_lsb"
 let hold_error_lsb = droop_lsb + injection_lsb
 echo "hold_error_lsb = $&hold_error_lsb"

@@ -6,9 +6,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from honsar import trim  # noqa: E402
-from honsar.comparator_bench import run_bench  # noqa: E402
+from honsar.comparator_bench import find_trip, run_bench  # noqa: E402
 
 DECISIONS = 16
+
+# Residual search
+# A coarse staircase about zero brackets the residual and a fine one of 0.1 mV reads it. The decisions
+# carry the seeded noise, up to about 0.3 mV rms at fast_hot, so the fine staircase spans 1 mV either side.
+SEARCH = {"half_span_v": 1.5e-3, "coarse_step_v": 0.5e-3, "fine_step_v": 0.1e-3, "fine_half_span_v": 1e-3}
 
 
 def trim_comparator(comparator, log=print):
@@ -29,8 +34,8 @@ def trim_comparator(comparator, log=print):
 
 def trim_and_check(comparator):
     result, _ = trim_comparator(comparator, lambda text: print(text, flush=True))
-    print("trim: residual staircase at the chosen code", flush=True)
-    residual = comparator.trip(-3e-3, 0.1e-3, 61, result.code)
+    print("trim: residual staircases at the chosen code", flush=True)
+    residual = find_trip(comparator, result.code, 0.0, **SEARCH)
     print(f"trim_code = {result.code}")
     print(f"estimated_residual_mv = {result.residual_v * 1e3:.4f}")
     print(f"residual_mv = {abs(residual) * 1e3:.4f}")

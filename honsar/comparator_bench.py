@@ -1,23 +1,27 @@
 """Comparator session for the command benches"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from honsar.conversion import PERIOD_S
-from honsar.ngspice import Session
+from honsar.ngspice import Session, SimulationError
 from honsar.resolve import resolve_times
 from honsar.staircase import decisions_at_edges, trip_point
 from honsar.waveforms import MeasurementError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Largest time step
-# The step control refines the latch edges by itself. Against 0.5 ns, a staircase trip point at tt
-# came out the same and the resolve times within 5 ps, in two thirds of the time.
+# Time steps and tolerance
+# The decisions need no more than this. Against reltol 1e-4 and 2 ns steps, one extracted offset staircase
+# at tt gave the same decisions in half the time. The configuration's tolerance stays for the repeat below.
 STEP_S = 2e-9
+LARGEST_STEP_S = 10e-9
+RELTOL = 1e-3
+STRICT_RELTOL = 1e-4
 
 # Input level of evaluation k
 # mode 0 is a staircase from lowest in steps, mode 1 alternates by swing about center starting below it,
@@ -28,8 +32,9 @@ INDEX = "(floor((time-{first_change})/{period})+1)"
 
 DECK = """Honsar comparator session
 .include {header}
+.option reltol={reltol}
 .include {netlist}
-.include {root}/spice/honsar_comparator.spice
+{levels}
 .param period={period}
 .param trim_code=15
 .param mode=0
@@ -64,23 +69,107 @@ def environment(name):
     return value
 
 
+# The comparator's four xschem cells
+COMPARATOR_CELLS = ("honsar_preamp", "honsar_trimdac", "honsar_strongarm", "honsar_srlatch")
+
+
+def supplied_cells(netlist):
+    """Names of the subcircuits that signoff's netlist defines."""
+    text = Path(netlist).read_text()
+    return {match.lower() for match in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
+def comparator_levels(netlist):
+    """Include lines for the comparator and clock buffer where the configuration does not supply them.
+
+    Once drawn, the comparator is a leaf cell in every configuration. The comparator's own configuration
+    lists it alone, so the clock buffer, which stays schematic, is read from its netlist.
+    """
+    supplied = supplied_cells(netlist)
+    lines = []
+    if "honsar_comparator" not in supplied:
+        lines.append(f".include {ROOT}/spice/honsar_comparator.spice")
+    if "honsar_clkbuf" not in supplied:
+        lines.append(f".include {built_netlist('honsar_clkbuf')}")
+    return "\n".join(lines)
+
+
+def built_netlist(cell):
+    """The simulation netlist of one xschem cell, with its estimated wire loads."""
+    path = ROOT / "build" / "netlists" / f"{cell}.spice"
+    if not path.exists():
+        raise MeasurementError(f"{path} is missing: run make first")
+    return path
+
+
+def schematic_comparator(netlist, folder):
+    """(netlist, include lines) that simulate the comparator's schematic in place of what the configuration supplies.
+
+    The configuration's netlist is copied without the comparator and its four cells, and the comparator's
+    SPICE level and the cells' own netlists, with their estimated wire loads, are included instead.
+    """
+    text = Path(netlist).read_text()
+    for cell in ("honsar_comparator",) + COMPARATOR_CELLS:
+        text = re.sub(rf"(?ims)^\s*\.subckt\s+{cell}\s.*?^\s*\.ends\b[^\n]*\n", "", text)
+    copy = Path(folder) / "cells_without_comparator.spice"
+    copy.write_text(text)
+    lines = [f".include {ROOT}/spice/honsar_comparator.spice"]
+    lines += [f".include {built_netlist(cell)}" for cell in COMPARATOR_CELLS]
+    if "honsar_clkbuf" not in supplied_cells(copy):
+        lines.append(f".include {built_netlist('honsar_clkbuf')}")
+    return copy, "\n".join(lines)
+
+
 def logic_threshold():
     """Half the supply of the run's corner, where a logic level is read."""
     return float(environment("SIGNOFF_VDD")) / 2
 
 
+# Coarse staircases that miss the trip are shifted by their own span at most this often
+SHIFTS = 4
+
+
+def bracket(decisions):
+    """Where the trip lies against a rising staircase, from its end decisions.
+
+    'inside' when the first decision is 0 and the last 1, 'below' when the first is already 1, 'above'
+    when the last is still 0, and 'noisy' when the first is 1 and the last 0. A noisy comparator can flip
+    anywhere near its trip, so only the ends tell whether the staircase holds it.
+    """
+    decisions = np.asarray(decisions)
+    if decisions.size < 2 or not set(np.unique(decisions)) <= {0, 1}:
+        raise MeasurementError("a staircase needs at least two decisions of 0 or 1")
+    first, last = decisions[0], decisions[-1]
+    if first == 0 and last == 1:
+        return "inside"
+    if first == 1 and last == 1:
+        return "below"
+    if first == 0 and last == 0:
+        return "above"
+    return "noisy"
+
+
 class Comparator:
     """The comparator with its bench fixture in one ngspice session, so that one mismatch sample holds throughout."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, view="configured"):
+        """view "configured" simulates the comparator that the configuration supplies, extracted once drawn,
+        and "schematic" its schematic with estimated wire loads."""
         self.folder = Path(folder)
         self.runs = 0
         level = LEVEL.replace("K", INDEX)
-        text = DECK.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"), root=ROOT,
-                           period=PERIOD_S, level=level)
-        deck = self.folder / "comparator_session.sp"
+        netlist = environment("SIGNOFF_NETLIST")
+        if view == "schematic":
+            netlist, levels = schematic_comparator(netlist, self.folder)
+        elif view == "configured":
+            levels = comparator_levels(netlist)
+        else:
+            raise MeasurementError(f"no comparator view '{view}'")
+        text = DECK.format(header=environment("SIGNOFF_HEADER"), netlist=netlist, levels=levels,
+                           root=ROOT, period=PERIOD_S, level=level, reltol=RELTOL)
+        deck = self.folder / f"comparator_session_{view}.sp"
         deck.write_text(text)
-        self.session = Session(deck, self.folder / "comparator_session.log")
+        self.session = Session(deck, self.folder / f"comparator_session_{view}.log")
 
     def run(self, evaluations, **parameters):
         """Run whole evaluations with these parameters; return the table of input, decision and clock."""
@@ -90,16 +179,24 @@ class Comparator:
         self.runs += 1
         table = f"run{self.runs}.dat"
         stop = 10e-9 + (evaluations - 0.5) * PERIOD_S + 20e-9
-        self.session.command(*lines, "set wr_singlescale", "set wr_vecnames", f"tran {STEP_S:g} {stop:.6g}",
-                             "let input_difference = v(input_level)",
-                             f"wrdata {table} input_difference v(comp) v(clk)")
+        analysis = ["set wr_singlescale", "set wr_vecnames", f"tran {STEP_S:g} {stop:.6g} 0 {LARGEST_STEP_S:g}",
+                    "let input_difference = v(input_level)", f"wrdata {table} input_difference v(comp) v(clk)"]
+        try:
+            self.session.command(*lines, *analysis)
+        except SimulationError:
+            # Repeat at the configuration's tolerance
+            # At the relaxed tolerance ngspice now and then gives up at a clock edge. The repeat writes the
+            # whole table again, so no decision comes from the analysis that was given up.
+            print(f"comparator: run {self.runs} repeated at reltol {STRICT_RELTOL:g}, "
+                  f"after the analysis at reltol {RELTOL:g} was given up", flush=True)
+            self.session.command(f"option reltol={STRICT_RELTOL:g}", *analysis, f"option reltol={RELTOL:g}")
         return read_table(self.folder / table, ["time", "input_difference", "v(comp)", "v(clk)"])
 
-    def trip(self, lowest_v, step_v, levels, code):
-        """Trip point from one rising staircase at a trim code."""
+    def staircase(self, lowest_v, step_v, levels, code):
+        """(input levels, decisions) of one rising staircase at a trim code, without its settling evaluation."""
         table = self.run(levels, mode=0, lowest=lowest_v, step=step_v, levels=levels, trim_code=code)
         found, decisions = decisions_at_edges(table, logic_threshold())
-        return trip_point(found[1:], decisions[1:])
+        return found[1:], decisions[1:]
 
     def count(self, code, decisions):
         """Ones among decisions with the inputs shorted, at a trim code."""
@@ -135,15 +232,78 @@ class Comparator:
             raise MeasurementError("the preamplifier has no gain")
         return found["onoise_total"] / found["preamp_gain"]
 
+    def preamp_gain(self, code, frequency_hz=1e3):
+        """Differential gain from the comparator's input to the preamplifier outputs, from .ac at a trim code."""
+        found = self.session.values(f"alterparam trim_code={code}", "reset",
+                                    f"ac lin 1 {frequency_hz:g} {frequency_hz:g}",
+                                    "let preamp_gain = mag(v(xcomparator.outp) - v(xcomparator.outn))",
+                                    "print preamp_gain")
+        if found.get("preamp_gain", 0) <= 0:
+            raise MeasurementError("ngspice printed no preamplifier gain, or none above zero")
+        return found["preamp_gain"]
+
+    def evaluation_record(self, code, evaluations=3, step_s=0.05e-9):
+        """Clock, preamplifier outputs and StrongARM outputs over a few evaluations, inputs shorted, at a trim code.
+
+        Only nets of the comparator's top level are read, so that the record holds for its drawn layout too.
+        The step is short, since the StrongARM integrates for a nanosecond or two.
+        """
+        self.runs += 1
+        table = f"run{self.runs}.dat"
+        stop = 10e-9 + (evaluations - 0.5) * PERIOD_S + 20e-9
+        nets = ["v(clk_comp)", "v(xcomparator.outp)", "v(xcomparator.outn)", "v(xcomparator.latchp)",
+                "v(xcomparator.latchn)"]
+        self.session.command(f"alterparam trim_code={code}", "alterparam mode=2", "alterparam center=0", "reset",
+                             "set wr_singlescale", "set wr_vecnames", f"tran {step_s:g} {stop:.6g}",
+                             f"wrdata {table} " + " ".join(nets))
+        return read_table(self.folder / table, ["time", *nets])
+
     def close(self):
         self.session.close()
 
 
-def run_bench(name, body):
+def bracketing_staircase(comparator, code, lowest_v, step_v, levels, name):
+    """(levels, decisions) of a staircase moved by its span, or widened about its middle, until it holds the trip."""
+    for _ in range(SHIFTS):
+        found, decisions = comparator.staircase(lowest_v, step_v, levels, code)
+        where = bracket(decisions)
+        if where == "inside":
+            return found, decisions
+        span = step_v * (levels - 1)
+        if where == "noisy":
+            lowest_v -= span / 2
+            levels = 2 * levels - 1
+        else:
+            lowest_v += span if where == "above" else -span
+        print(f"comparator: code {code}, {name} staircase {where}, moved", flush=True)
+    raise MeasurementError(f"no {name} staircase of {SHIFTS} holds the trip at code {code}")
+
+
+def find_trip(comparator, code, expected_v, half_span_v, coarse_step_v, fine_step_v, fine_half_span_v=None):
+    """Trip point at a code: a coarse staircase about the expected trip, then a fine one about the coarse trip.
+
+    The fine staircase spans the coarse step either side unless told more. Where the decisions are noisy,
+    give it a few noise sigmas either side, so that its ends stay clear of the trip.
+    """
+    levels = int(round(2 * half_span_v / coarse_step_v)) + 2
+    found, decisions = bracketing_staircase(comparator, code, expected_v - half_span_v - coarse_step_v,
+                                            coarse_step_v, levels, "coarse")
+    coarse = trip_point(found, decisions)
+
+    half_span = 0.6 * coarse_step_v if fine_half_span_v is None else fine_half_span_v
+    levels = int(round(2 * half_span / fine_step_v)) + 2
+    found, decisions = bracketing_staircase(comparator, code, coarse - half_span - fine_step_v, fine_step_v,
+                                            levels, "fine")
+    fine = trip_point(found, decisions)
+    print(f"comparator: code {code}, coarse {coarse * 1e3:+.3f} mV, fine {fine * 1e3:+.3f} mV", flush=True)
+    return fine
+
+
+def run_bench(name, body, view="configured"):
     """Run body(comparator) in the bench's folder. A failed measurement prints why, and the exit code is 1."""
     comparator = None
     try:
-        comparator = Comparator(os.environ.get("SIGNOFF_DIR", "."))
+        comparator = Comparator(os.environ.get("SIGNOFF_DIR", "."), view)
         body(comparator)
     except MeasurementError as error:
         print(f"{name}: {error}", file=sys.stderr)

@@ -3,7 +3,7 @@
 import subprocess
 from pathlib import Path
 
-from honsar.comparator_bench import ROOT, environment
+from honsar.comparator_bench import ROOT, comparator_levels, environment
 from honsar.conversion import LSB_V, PERIOD_S
 from honsar.waveforms import MeasurementError
 
@@ -11,10 +11,14 @@ from honsar.waveforms import MeasurementError
 # Reset is released after three periods and the logic starts tracking at the next falling clock edge.
 FIRST_TRACK_S = 10e-9 + 3.5 * PERIOD_S
 
+# Tolerance and steps
+# Against reltol 1e-4 and 2 ns steps, the eight codes at tt (extracted comparator) came out the same with
+# reltol 1e-3 and steps of up to 10 ns, in a third of the time.
 DECK = """Honsar whole converter, eight held inputs
 .include {header}
+.option reltol=1e-3
 .include {netlist}
-.include {root}/spice/honsar_comparator.spice
+{levels}
 .include {root}/spice/honsar_adc.spice
 .param period={period}
 .param trim_code={code}
@@ -26,7 +30,7 @@ vinputp input_sourcep 0 pwl({positive})
 vinputn input_sourcen 0 pwl({negative})
 
 .control
-tran 2n {stop:.6g}
+tran 2n {stop:.6g} 0 10n
 set wr_singlescale
 set wr_vecnames
 let input_difference = v(input_sourcep) - v(input_sourcen)
@@ -66,8 +70,9 @@ def run_held_inputs(folder, levels_v, code):
     positive, negative = stepped_levels(levels_v)
     stop = FIRST_TRACK_S + 16 * PERIOD_S * len(levels_v) + PERIOD_S
     deck = folder / "held.sp"
-    deck.write_text(DECK.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"), root=ROOT,
-                                period=PERIOD_S, code=code, bridges=bridges, positive=positive, negative=negative, stop=stop))
+    netlist = environment("SIGNOFF_NETLIST")
+    deck.write_text(DECK.format(header=environment("SIGNOFF_HEADER"), netlist=netlist, levels=comparator_levels(netlist),
+                                root=ROOT, period=PERIOD_S, code=code, bridges=bridges, positive=positive, negative=negative, stop=stop))
     with open(folder / "held.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "held.log").read_text(errors="replace")

@@ -12,6 +12,10 @@ FATAL = re.compile(r"(?i)^(error\b|.*timestep too small|.*singular matrix|.*simu
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)")
 
 
+class SimulationError(MeasurementError):
+    """An analysis that ngspice gave up, after which the session can still run another."""
+
+
 class Session:
     """One ngspice process that keeps its circuit, and so its mismatch sample, across analyses."""
 
@@ -32,7 +36,8 @@ class Session:
             self.process.stdin.write(line + "\n")
         self.process.stdin.flush()
 
-        printed = []
+        # Read on to the marker after a fatal message, so that the session stays in step for a retry
+        printed, fatal = [], None
         while True:
             line = self.process.stdout.readline()
             if not line:
@@ -43,11 +48,12 @@ class Session:
             if end in text and not text.lstrip().startswith(">") and "echo" not in text:
                 break
             words = text.split("->", 1)[-1].strip()
-            if FATAL.match(words):
-                self.log.flush()
-                raise MeasurementError(f"ngspice: {words}; see {self.log.name}")
+            if FATAL.match(words) and fatal is None:
+                fatal = words
             printed.append(text)
         self.log.flush()
+        if fatal:
+            raise SimulationError(f"ngspice: {fatal}; see {self.log.name}")
         return printed
 
     def values(self, *lines):

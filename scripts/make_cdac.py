@@ -4,8 +4,16 @@
 import argparse
 import sys
 
-# Unit capacitor, a square cap_cmim; 2 * Cu is set near the top-plate parasitic Cp
-UNIT_SIDE_UM = 3.8
+import xschem_sheet
+from xschem_sheet import HEADER, text
+
+# Size of the notes beside the devices
+NOTE_SIZE = 0.15
+
+# Unit capacitor, a square cap_cmim of about 38.3 fF
+# Cp read by dac_step spans 1.82 to 2.52 units of 35.6 fF from slow_cold to fast_hot. A unit 5 um square
+# puts 2 * Cu near the middle of that spread, so the gain error stays within 0.05% at every corner.
+UNIT_SIDE_UM = 5.0
 
 BITS = 9
 HALVES = ("a", "b")
@@ -18,23 +26,15 @@ DRIVER_NMOS_X = -360
 WIRE_LOAD_X = -180
 
 # Driver widths for the bit-8 half (256 units), scaled down with the half
-PMOS_WIDTH_TOP_UM = 4.0
-NMOS_WIDTH_TOP_UM = 1.5
+PMOS_WIDTH_TOP_UM = 6.4
+NMOS_WIDTH_TOP_UM = 2.4
 PMOS_WIDTH_MIN_UM = 0.3
 NMOS_WIDTH_MIN_UM = 0.15
 
-# Bottom-plate wire: about 4 um a unit at 0.15 fF/um, plus the run to the driver
-WIRE_FF_PER_UNIT = 0.6
+# Bottom-plate wire: about 5 um a unit at 0.15 fF/um, plus the run to the driver
+WIRE_FF_PER_UNIT = 0.75
 WIRE_FF_FIXED = 2.0
-TOP_WIRE_FF = 8.0
-
-HEADER = """v {xschem version=3.4.6 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-"""
+TOP_WIRE_FF = 10.0
 
 
 def width_um(bit, top_um, min_um):
@@ -43,26 +43,12 @@ def width_um(bit, top_um, min_um):
     return max(min_um, round(scaled, 2))
 
 
-def text(body, x, y, size=0.15):
-    return f"T {{{body}}} {x} {y} 0 0 {size} {size} {{}}\n"
-
-
-class Sheet:
-    """Collects xschem objects and numbers the labels."""
+class Sheet(xschem_sheet.Sheet):
+    """The DAC's sheet, which also numbers its capacitors."""
 
     def __init__(self):
-        self.lines = []
-        self.label_count = 0
+        super().__init__()
         self.capacitor_count = 0
-        self.transistor_count = 0
-
-    def add(self, line):
-        self.lines.append(line)
-
-    def label(self, x, y, net, flip=1):
-        self.label_count += 1
-        self.add(f"C {{lab_pin.sym}} {x} {y} 0 {flip} "
-                 f"{{name=l{self.label_count} lab={net}}}\n")
 
     def unit(self, x, y, bottom):
         self.capacitor_count += 1
@@ -108,8 +94,8 @@ def build():
     sheet.add(f"C {{capa.sym}} {WIRE_LOAD_X} -200 0 0 {{name=Cw0 value={TOP_WIRE_FF:g}f m=1}}\n")
     sheet.label(WIRE_LOAD_X, -230, "top")
     sheet.label(WIRE_LOAD_X, -170, "vss")
-    sheet.add(text("estimated wire load", WIRE_LOAD_X + 30, -220))
-    sheet.add(text("50 um top-plate bus to the port", WIRE_LOAD_X + 30, -205))
+    sheet.add(text("estimated wire load", WIRE_LOAD_X + 30, -220, NOTE_SIZE))
+    sheet.add(text("50 um top-plate bus to the port", WIRE_LOAD_X + 30, -205, NOTE_SIZE))
 
     # Halves, largest first, each from a new row
     row = 0
@@ -125,8 +111,8 @@ def build():
             nmos_width = width_um(bit, NMOS_WIDTH_TOP_UM, NMOS_WIDTH_MIN_UM)
             sheet.transistor("pmos", DRIVER_PMOS_X, y0, pmos_width, control, bottom, "vref", "vref")
             sheet.transistor("nmos", DRIVER_NMOS_X, y0, nmos_width, control, bottom, "vss", "vss")
-            sheet.add(text(f"driver {half}{bit}: width scaled with {units} units", DRIVER_PMOS_X - 40, y0 - 70))
-            sheet.add(text("for a time constant near 5 ns at slow_cold", DRIVER_PMOS_X - 40, y0 - 55))
+            sheet.add(text(f"driver {half}{bit}: width scaled with {units} units", DRIVER_PMOS_X - 40, y0 - 70, NOTE_SIZE))
+            sheet.add(text("for a time constant near 5 ns at slow_cold", DRIVER_PMOS_X - 40, y0 - 55, NOTE_SIZE))
 
             # Bottom-plate wire load
             wire_ff = WIRE_FF_PER_UNIT * units + WIRE_FF_FIXED
@@ -134,10 +120,10 @@ def build():
                       f"{{name=Cw{half}{bit} value={wire_ff:g}f m=1}}\n")
             sheet.label(WIRE_LOAD_X, y0 - 30, bottom)
             sheet.label(WIRE_LOAD_X, y0 + 30, "vss")
-            sheet.add(text("estimated wire load", WIRE_LOAD_X + 30, y0 - 20))
+            sheet.add(text("estimated wire load", WIRE_LOAD_X + 30, y0 - 20, NOTE_SIZE))
 
             # Unit capacitors
-            sheet.add(text(f"half {half}{bit}: {units} x Cu, binary weight of bit {bit}", ARRAY_X - 20, y0 - 80))
+            sheet.add(text(f"half {half}{bit}: {units} x Cu, binary weight of bit {bit}", ARRAY_X - 20, y0 - 80, NOTE_SIZE))
             for index in range(units):
                 column = index % COLUMNS
                 if index and column == 0:

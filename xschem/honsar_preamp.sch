@@ -77,19 +77,19 @@ C {lab_pin.sym} 2120 320 0 1 {name=l40 lab=outn}
 C {lab_pin.sym} 2120 350 0 1 {name=l41 lab=vss}
 C {lab_pin.sym} 2120 380 0 1 {name=l42 lab=vss}
 T {matched to Mloadp} 2230 340 0 0 0.2 0.2 {}
-C {capa.sym} 1000 700 0 0 {name=Cwoutp value=3f m=1}
+C {capa.sym} 1000 700 0 0 {name=Cwoutp value=3f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1000 670 0 0 {name=l43 lab=outp}
 C {lab_pin.sym} 1000 730 0 0 {name=l44 lab=vss}
 T {estimated wire load} 1040 690 0 0 0.2 0.2 {}
-C {capa.sym} 1400 700 0 0 {name=Cwoutn value=3f m=1}
+C {capa.sym} 1400 700 0 0 {name=Cwoutn value=3f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1400 670 0 0 {name=l45 lab=outn}
 C {lab_pin.sym} 1400 730 0 0 {name=l46 lab=vss}
 T {estimated wire load} 1440 690 0 0 0.2 0.2 {}
-C {capa.sym} 1800 700 0 0 {name=Cwcommon value=2f m=1}
+C {capa.sym} 1800 700 0 0 {name=Cwcommon value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1800 670 0 0 {name=l47 lab=common}
 C {lab_pin.sym} 1800 730 0 0 {name=l48 lab=vss}
 T {estimated wire load} 1840 690 0 0 0.2 0.2 {}
-C {capa.sym} 2200 700 0 0 {name=Cwbias value=3f m=1}
+C {capa.sym} 2200 700 0 0 {name=Cwbias value=3f m=1 lvs_ignore=open}
 C {lab_pin.sym} 2200 670 0 0 {name=l49 lab=bias}
 C {lab_pin.sym} 2200 730 0 0 {name=l50 lab=vss}
 T {estimated wire load} 2240 690 0 0 0.2 0.2 {}

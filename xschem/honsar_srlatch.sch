@@ -137,23 +137,23 @@ C {lab_pin.sym} 2920 130 0 1 {name=l78 lab=stack_valid}
 C {lab_pin.sym} 2920 160 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 2920 190 0 1 {name=l80 lab=vss}
 T {Mvalid_reset_nmos: series pair, 0.6 um for equal fall} 2970 150 0 0 0.2 0.2 {}
-C {capa.sym} 2100 760 0 0 {name=Cw_q value=1f m=1}
+C {capa.sym} 2100 760 0 0 {name=Cw_q value=1f m=1 lvs_ignore=open}
 C {lab_pin.sym} 2100 730 0 1 {name=l81 lab=q}
 C {lab_pin.sym} 2100 790 0 1 {name=l82 lab=vss}
 T {Cw_q: estimated wire load, 6 um} 2130 750 0 0 0.2 0.2 {}
-C {capa.sym} 2900 760 0 0 {name=Cw_qb value=1f m=1}
+C {capa.sym} 2900 760 0 0 {name=Cw_qb value=1f m=1 lvs_ignore=open}
 C {lab_pin.sym} 2900 730 0 1 {name=l83 lab=qb}
 C {lab_pin.sym} 2900 790 0 1 {name=l84 lab=vss}
 T {Cw_qb: estimated wire load, 6 um} 2930 750 0 0 0.2 0.2 {}
-C {capa.sym} 3700 760 0 0 {name=Cw_valid value=1f m=1}
+C {capa.sym} 3700 760 0 0 {name=Cw_valid value=1f m=1 lvs_ignore=open}
 C {lab_pin.sym} 3700 730 0 1 {name=l85 lab=valid}
 C {lab_pin.sym} 3700 790 0 1 {name=l86 lab=vss}
 T {Cw_valid: estimated wire load, 6 um} 3730 750 0 0 0.2 0.2 {}
-C {capa.sym} 500 760 0 0 {name=Cw_s_buffered value=0.5f m=1}
+C {capa.sym} 500 760 0 0 {name=Cw_s_buffered value=0.5f m=1 lvs_ignore=open}
 C {lab_pin.sym} 500 730 0 1 {name=l87 lab=s_buffered}
 C {lab_pin.sym} 500 790 0 1 {name=l88 lab=vss}
 T {Cw_s_buffered: estimated wire load, 3 um} 530 750 0 0 0.2 0.2 {}
-C {capa.sym} 1300 760 0 0 {name=Cw_r_buffered value=0.5f m=1}
+C {capa.sym} 1300 760 0 0 {name=Cw_r_buffered value=0.5f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1300 730 0 1 {name=l89 lab=r_buffered}
 C {lab_pin.sym} 1300 790 0 1 {name=l90 lab=vss}
 T {Cw_r_buffered: estimated wire load, 3 um} 1330 750 0 0 0.2 0.2 {}

@@ -81,27 +81,27 @@ C {lab_pin.sym} 520 390 0 1 {name=l42 lab=tail}
 C {lab_pin.sym} 520 420 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 520 450 0 1 {name=l44 lab=vss}
 T {Mtail: weak, slow fall for small kickback} 570 410 0 0 0.2 0.2 {}
-C {capa.sym} -300 160 0 0 {name=Cw_outn value=1.5f m=1}
+C {capa.sym} -300 160 0 0 {name=Cw_outn value=1.5f m=1 lvs_ignore=open}
 C {lab_pin.sym} -300 130 0 1 {name=l45 lab=outn}
 C {lab_pin.sym} -300 190 0 1 {name=l46 lab=vss}
 T {Cw_outn: estimated wire load, 10 um} -270 150 0 0 0.2 0.2 {}
-C {capa.sym} 2100 160 0 0 {name=Cw_outp value=1.5f m=1}
+C {capa.sym} 2100 160 0 0 {name=Cw_outp value=1.5f m=1 lvs_ignore=open}
 C {lab_pin.sym} 2100 130 0 1 {name=l47 lab=outp}
 C {lab_pin.sym} 2100 190 0 1 {name=l48 lab=vss}
 T {Cw_outp: estimated wire load, 10 um} 2130 150 0 0 0.2 0.2 {}
-C {capa.sym} -300 340 0 0 {name=Cw_drain_p value=0.5f m=1}
+C {capa.sym} -300 340 0 0 {name=Cw_drain_p value=0.5f m=1 lvs_ignore=open}
 C {lab_pin.sym} -300 310 0 1 {name=l49 lab=drain_p}
 C {lab_pin.sym} -300 370 0 1 {name=l50 lab=vss}
 T {Cw_drain_p: estimated wire load, 3 um} -270 330 0 0 0.2 0.2 {}
-C {capa.sym} 2100 340 0 0 {name=Cw_drain_n value=0.5f m=1}
+C {capa.sym} 2100 340 0 0 {name=Cw_drain_n value=0.5f m=1 lvs_ignore=open}
 C {lab_pin.sym} 2100 310 0 1 {name=l51 lab=drain_n}
 C {lab_pin.sym} 2100 370 0 1 {name=l52 lab=vss}
 T {Cw_drain_n: estimated wire load, 3 um} 2130 330 0 0 0.2 0.2 {}
-C {capa.sym} 1300 480 0 0 {name=Cw_tail value=1f m=1}
+C {capa.sym} 1300 480 0 0 {name=Cw_tail value=1f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1300 450 0 1 {name=l53 lab=tail}
 C {lab_pin.sym} 1300 510 0 1 {name=l54 lab=vss}
 T {Cw_tail: estimated wire load, 6 um} 1330 470 0 0 0.2 0.2 {}
-C {capa.sym} 2100 480 0 0 {name=Cw_clk value=2f m=1}
+C {capa.sym} 2100 480 0 0 {name=Cw_clk value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 2100 450 0 1 {name=l55 lab=clk}
 C {lab_pin.sym} 2100 510 0 1 {name=l56 lab=vss}
 T {Cw_clk: estimated wire load, 15 um} 2130 470 0 0 0.2 0.2 {}

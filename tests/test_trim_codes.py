@@ -1,0 +1,140 @@
+"""Tests of the trim carry bench's measurement"""
+
+import numpy as np
+import pytest
+
+from benches import trim, trim_codes
+from honsar.comparator_bench import bracket, find_trip
+from honsar.waveforms import MeasurementError
+
+STEP = 1.2e-3
+
+
+def linear(step=STEP, offset=0.0):
+    return {code: offset + (15.5 - code) * step for code in trim_codes.CODES}
+
+
+def test_linear_trim_gives_unit_ratios():
+    mean, ratios = trim_codes.carry_steps(linear(offset=0.3e-3))
+    assert mean == pytest.approx(STEP)
+    assert all(ratio == pytest.approx(1.0) for ratio in ratios.values())
+
+
+@pytest.mark.parametrize("carry", trim_codes.CARRIES)
+def test_a_dead_carry_is_the_smallest_whichever_it_is(carry):
+    trips = linear()
+    for code in trim_codes.CODES:
+        if code >= carry[1]:
+            trips[code] += 0.9 * STEP
+    _, ratios = trim_codes.carry_steps(trips)
+    assert min(ratios, key=ratios.get) == carry
+    assert ratios[carry] == pytest.approx(0.1 / (1 - 0.9 / 31), rel=1e-6)
+
+
+@pytest.mark.parametrize("carry", trim_codes.CARRIES)
+def test_a_wide_carry_is_the_largest_whichever_it_is(carry):
+    trips = linear()
+    for code in trim_codes.CODES:
+        if code >= carry[1]:
+            trips[code] -= STEP
+    _, ratios = trim_codes.carry_steps(trips)
+    assert max(ratios, key=ratios.get) == carry
+    assert ratios[carry] > 1.9
+
+
+def test_reversed_carry_reads_negative():
+    trips = linear()
+    trips[15], trips[16] = -0.05e-3, 0.05e-3
+    _, ratios = trim_codes.carry_steps(trips)
+    assert ratios[(15, 16)] < 0
+
+
+def test_missing_code_fails():
+    trips = linear()
+    del trips[23]
+    with pytest.raises(MeasurementError, match="23"):
+        trim_codes.carry_steps(trips)
+
+
+def test_rising_trip_fails():
+    with pytest.raises(MeasurementError, match="does not fall"):
+        trim_codes.carry_steps(linear(step=-STEP))
+
+
+def test_not_finite_trip_fails():
+    trips = linear()
+    trips[8] = float("nan")
+    with pytest.raises(MeasurementError, match="finite"):
+        trim_codes.carry_steps(trips)
+
+
+def test_bracket():
+    assert bracket([0, 0, 0]) == "above"
+    assert bracket([1, 1, 1]) == "below"
+    assert bracket([0, 0, 1]) == "inside"
+    assert bracket([0, 1, 0, 1]) == "inside"
+    assert bracket([1, 0, 0, 1]) == "below"
+    assert bracket([0, 1, 1, 0]) == "above"
+    assert bracket([1, 0, 1, 0]) == "noisy"
+    with pytest.raises(MeasurementError):
+        bracket([0, 2, 1])
+    with pytest.raises(MeasurementError):
+        bracket([1])
+
+
+class Ideal:
+    """A comparator without noise whose trip point at each code is known."""
+
+    def __init__(self, trips):
+        self.trips = trips
+        self.staircases = 0
+
+    def staircase(self, lowest_v, step_v, levels, code):
+        self.staircases += 1
+        found = lowest_v + step_v * np.arange(1, levels)
+        return found, (found > self.trips[code]).astype(int)
+
+
+@pytest.mark.parametrize("shift", [0.0, 4e-3, -4e-3])
+def test_search_finds_a_known_trip_also_outside_the_first_staircase(shift, capsys):
+    trips = linear()
+    trips[16] += shift
+    comparator = Ideal(trips)
+    found = find_trip(comparator, 16, -0.5 * STEP, **trim_codes.INNER_SEARCH)
+    assert found == pytest.approx(trips[16], abs=trim_codes.INNER_SEARCH["fine_step_v"] / 2 + 1e-12)
+    assert comparator.staircases >= (3 if shift else 2)
+
+
+def test_whole_measurement_prints_its_figures(capsys):
+    trips = linear()
+    trips[15], trips[16] = 0.05e-3, -0.05e-3
+    trim_codes.measure(Ideal(trips))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["carry_ratio_min"]) == pytest.approx(0.1e-3 / STEP, abs=0.1)
+    assert float(printed["carry_ratio_max"]) == pytest.approx(1.0, abs=0.1)
+    assert float(printed["trip_code0_mv"]) == pytest.approx(15.5 * STEP * 1e3, abs=0.1)
+
+
+class Noisy(Ideal):
+    """A comparator whose decisions carry seeded gaussian noise at its input."""
+
+    def __init__(self, trips, sigma_v, seed):
+        super().__init__(trips)
+        self.sigma_v, self.generator = sigma_v, np.random.default_rng(seed)
+
+    def staircase(self, lowest_v, step_v, levels, code):
+        self.staircases += 1
+        found = lowest_v + step_v * np.arange(1, levels)
+        noise = self.generator.normal(0, self.sigma_v, found.size)
+        return found, (found + noise > self.trips[code]).astype(int)
+
+
+def test_noisy_residual_search_holds_its_trip():
+    # The trim bench's search with 0.3 mV rms of noise, the most that fast_hot gives, on 200 residuals
+    errors = []
+    for seed in range(200):
+        residual = (seed % 21 - 10) * 0.1e-3
+        comparator = Noisy({15: residual}, 0.3e-3, seed)
+        errors.append(find_trip(comparator, 15, 0.0, **trim.SEARCH) - residual)
+    assert np.max(np.abs(errors)) < 0.6e-3
+    assert abs(np.mean(errors)) < 0.05e-3
