@@ -6,9 +6,9 @@ LEAF_CELLS := honsar_tgate honsar_vcm honsar_cdac honsar_preamp honsar_trimdac \
               honsar_strongarm honsar_srlatch honsar_clkbuf
 NETLISTS := $(LEAF_CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists rtl test pytest signoff sine clean
+.PHONY: all netlists lvs-netlist layout rtl test pytest signoff sine quick clean crossings trim-temperatures
 
-all: netlists rtl
+all: netlists lvs-netlist layout rtl
 
 netlists: $(NETLISTS)
 
@@ -21,9 +21,53 @@ build/netlists/%.spice: xschem/%.sch
 	    -o build/netlists $< >build/netlists/$*.log 2>&1 || (cat build/netlists/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "no .subckt $* in $@"; exit 1)
 
+# LVS schematic of the drawn comparator
+# The comparator's netlist and its four cells lose their estimated wire loads (the cw lines, and lvs_ignore
+# in xschem), since the layout carries its own.
+COMPARATOR_CELLS := honsar_preamp honsar_trimdac honsar_strongarm honsar_srlatch
+lvs-netlist: build/lvs/honsar_comparator.spice
+
+build/lvs/%.spice: xschem/%.sch
+	@mkdir -p build/lvs $(HOME)/.xschem
+	@echo "netlisting $* for LVS"
+	@xschem -n -s -q -x --rcfile $(XSCHEM_RC) --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' \
+	    -o build/lvs $< >build/lvs/$*.log 2>&1 || (cat build/lvs/$*.log; exit 1)
+	@grep -q '^\.subckt $* ' $@ || (echo "no .subckt $* in $@"; exit 1)
+	@! grep -q '^C' $@ || (echo "wire load left in $@"; exit 1)
+
+build/lvs/honsar_comparator.spice: spice/honsar_comparator.spice $(COMPARATOR_CELLS:%=build/lvs/%.spice)
+	@echo "writing the comparator's LVS schematic"
+	@sed '/^cw/d' $< >$@
+	@cat $(COMPARATOR_CELLS:%=build/lvs/%.spice) >>$@
+	@! grep -qi '^c' $@ || (echo "wire load left in $@"; exit 1)
+
+# Draw the comparator
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/honsar_comparator.gds
+
+build/layout/honsar_comparator.gds: layout/honsar_comparator.tcl
+	@mkdir -p build/layout
+	@echo "drawing honsar_comparator"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/honsar_comparator.tcl \
+	    </dev/null >honsar_comparator.log 2>&1 || (cat honsar_comparator.log; exit 1)
+	@test -s $@ || (echo "no GDS in $@"; exit 1)
+
+# Plot the drawn comparator
+# The plot needs a Python with the klayout module.
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+.PHONY: layout-plot
+layout-plot: doc/honsar_comparator_layout.png
+
+doc/honsar_comparator_layout.png: build/layout/honsar_comparator.gds scripts/plot_layout.py
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py $< $@
+
 # Type out the capacitor DAC
-xschem/honsar_cdac.sch: scripts/make_cdac.py
+xschem/honsar_cdac.sch: scripts/make_cdac.py scripts/xschem_sheet.py
 	$(PYTHON) scripts/make_cdac.py $@
+
+# Type out the trim DAC
+xschem/honsar_trimdac.sch: scripts/make_trimdac.py scripts/xschem_sheet.py
+	$(PYTHON) scripts/make_trimdac.py $@
 
 # Check the SAR logic
 rtl: build/rtl/honsar_sar_cosim.vvp
@@ -35,7 +79,11 @@ build/rtl/honsar_sar_cosim.vvp: rtl/honsar_sar.sv benches/honsar_sar_cosim.sv
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Sign off the converter and the drawn comparator
+# The project's own measurement of LU.b and the wide-metal spacing runs on the comparator's GDS as well.
 signoff: all
+	$(MAKE) kit-rules
+	signoff run signoff/honsar_comparator.toml
 	signoff run signoff/honsar.toml
 
 test: all pytest signoff
@@ -43,7 +91,28 @@ test: all pytest signoff
 clean:
 	rm -rf build
 
+# Check the switch and DAC at typical while designing
+quick: all
+	signoff sim signoff/honsar.toml switch --corner tt
+
 # Convert a sine at typical on transistors
 sine: all
 	signoff sim signoff/honsar.toml adc_run --corner tt
 	$(PYTHON) -m honsar.conversion build/signoff/honsar.sim.adc_run/spec/adc_run/tt/adc_run.dat
+
+# Measure the latch-up and wide-metal rules on the drawn comparator
+.PHONY: kit-rules
+kit-rules:
+	@test -n "$(PYTHON_EXE)" || (echo "PYTHON_EXE, a Python with the klayout module, is not set"; exit 1)
+	$(PYTHON_EXE) scripts/kit_rules.py build/layout/honsar_comparator.gds honsar_comparator
+
+# Run each block's shortest bench at the crossings
+# Outside CI. The table is build/signoff/honsar_crossings/spec/table.md; record it in doc/crossings.md.
+crossings: all
+	signoff run crossings/honsar_crossings.toml
+
+# Trim 40 mismatch samples at 27 C and 85 C
+# Outside CI, about 40 CPU-minutes a corner; record the result in doc/trim_temperatures.md.
+trim-temperatures: all
+	signoff sim signoff/honsar.toml trim --corner tt,fast_hot --samples 40 --out build/trim_temperatures
+
