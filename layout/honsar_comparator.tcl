@@ -6,7 +6,7 @@ set tail_finger_w 5         ;# Mtail1..5 and Mbias, 10u each as two fingers
 set tail_l 2
 set input_finger_w 5        ;# Minp, Minn: 20u ng=4, two pieces of two fingers each
 set input_l 0.3
-set load_w 0.6              ;# Mloadp, Mloadn: 1.2u as two pieces each
+set load_w 0.65             ;# Mloadp, Mloadn: 1.3u as two pieces each
 set load_l 5.5
 set link_w 0.5              ;# Rlink rppd
 set link_l 4

@@ -65,13 +65,13 @@ C {lab_pin.sym} 2120 -30 0 1 {name=l32 lab=common}
 C {lab_pin.sym} 2120 0 0 1 {name=l33 lab=common}
 C {lab_pin.sym} 2120 30 0 1 {name=l34 lab=outp}
 T {matched to Minp; drain on outp so outp-outn follows inp-inn} 2230 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 350 0 0 {name=Mloadp l=5.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 350 0 0 {name=Mloadp l=5.5u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 350 0 0 {name=l35 lab=outp}
 C {lab_pin.sym} 1020 320 0 1 {name=l36 lab=outp}
 C {lab_pin.sym} 1020 350 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 1020 380 0 1 {name=l38 lab=vss}
-T {Vov 0.28 V at 3 uA (pair plus trim), W*L=6.6 um2; output CM 0.45-0.55 V (R3, R4)} 1130 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 350 0 0 {name=Mloadn l=5.5u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Vov 0.27 V at 3 uA (pair plus trim), W*L=7.2 um2; output CM 0.45-0.55 V at every crossing (R3, R4)} 1130 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 350 0 0 {name=Mloadn l=5.5u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 350 0 0 {name=l39 lab=outn}
 C {lab_pin.sym} 2120 320 0 1 {name=l40 lab=outn}
 C {lab_pin.sym} 2120 350 0 1 {name=l41 lab=vss}
