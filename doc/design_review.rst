@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Honsar was reviewed before any circuit was designed. The reviewers had only the specification and the plan, worked concrete cases through it by hand and with short behavioural models, and reported only faults that they could show with a failing case. A second reading of the plan later added three cases (S1 to S3). The plan was fixed where a case held, and no limit of the specification was eased.
+The plan of Honsar was reviewed before any circuit was designed. The reviewers had only the specification and the plan, worked concrete cases through it by hand and with short behavioural models, and reported only faults that they could show with a failing case. A second reading of the plan later added three cases (S1 to S3). The first cut was then read as a review of its own (L1 to L5, M1 to M3), and the plan as changed by those repairs was reviewed once more by one reviewer who had only the specification and the changed plan (N1 to N5). The plan was fixed where a case held, and no limit of the specification was eased.
 
 The table gives each case, its severity, what was done about it, and the test or run that covers it now. A run named here is a bench of ``signoff/honsar.toml``. Its figures are in the CI run's report, ``build/signoff/honsar/report.json``, and the README quotes the ones that matter.
 
@@ -17,7 +17,7 @@ The table gives each case, its severity, what was done about it, and the test or
    * - R1
      - The top-plate parasitic Cp is 30 fF to 60 fF a side. With a two-unit dummy the DAC is attenuated by 0.6% to 0.85%, which is 3 LSB at 0.79 V and clips a full-scale sine.
      - high
-     - No dummy. The unit is sized so that 2·Cu is near Cp, and Cp takes the dummy's place. The first cut keeps a 3.8 um unit (22.3 fF), while ``dac_step`` reads Cp as 2.8 units at tt, so the bit-8 step is 0.075% short at tt and 0.14% at fast_hot. The row stays listed until Cu is set from that Cp.
+     - No dummy. The unit is sized so that 2·Cu is near Cp, and Cp takes the dummy's place. See L3 for the unit now used.
      - Rows ``dac_gain_error_low`` and ``dac_gain_error_high`` of ``dac_step`` at every corner; ``adc_dc`` at every corner, with inputs at ±0.79 V; ``adc_run`` at tt.
    * - R2
      - A short transmission gate is below threshold at 0.45 V at slow_cold, and one large enough to conduct leaks several LSB over the hold at fast_hot.
@@ -28,17 +28,17 @@ The table gives each case, its severity, what was done about it, and the test or
      - Long NMOS loads put the preamplifier outputs near 0.4 V, where a short StrongARM pair is nearly off.
      - high
      - Loads at an overdrive near 0.3 V, and a StrongARM pair with L = 1 um.
-     - Rows ``preamp_common_mode_low``, ``preamp_common_mode_high`` and ``latch_overdrive`` of ``preamp_op`` at every corner; ``latch_resolve`` of ``latch_speed``; ``resolve_time`` of ``comparator_speed``.
+     - Rows ``preamp_common_mode_low``, ``preamp_common_mode_high`` and ``latch_overdrive`` of ``preamp_op`` at every corner, and at the crossings of ``make crossings``, where the loads were widened to 1.3 um to keep the common mode in its window at ss, 1.08 V, 85 C; ``latch_resolve`` of ``latch_speed``; ``resolve_time`` of ``comparator_speed``.
    * - R4
      - The preamplifier gain is 2.1 to 2.5, so the latch term grows and the offset and noise limits are at risk.
      - high
      - Loads sized for a gain near 3 at their real current, including the trim current. Measured 3.0 to 3.2 on the schematic.
-     - Row ``preamp_gain`` at code 15; ``comparator_offset`` with 40 samples; ``comparator_noise`` at every corner. The gain at codes 0 and 31 at fast_hot is not measured yet and is listed.
+     - Rows ``preamp_gain`` at code 15 and ``preamp_gain_trim_ends`` at codes 0 and 31 (L5); ``comparator_offset`` with 40 samples; ``comparator_noise`` at every corner.
    * - R5
      - A short input pair leaves the PMOS tail about 0.11 V at slow_cold, so it leaves saturation.
      - medium
      - Input pair L = 0.3 um. The plan's tail Vdsat of 70 mV is below what the kit's model gives for any PMOS (its saturation voltage does not fall below about 4 kT/q), so the row holds the tail's Vsd less the model's saturation voltage to 50 mV instead.
-     - Row ``preamp_tail_headroom`` at every corner. The tail current over a supply sweep is not measured yet and is listed.
+     - Rows ``preamp_tail_headroom`` and ``preamp_tail_supply`` (L5) at every corner.
    * - R6
      - The SNDR budget left out clipping of the last half LSB and used typical noise.
      - medium
@@ -58,7 +58,7 @@ The table gives each case, its severity, what was done about it, and the test or
      - A binary search on the comparator's sign stops at the last code before the flip and can leave up to a whole step, more than 1 mV where the step is largest.
      - high
      - After the search the procedure compares the counts at the two codes around the flip and keeps the one nearer one half. Counts are made noisy by seeded trrandom sized from ``.noise``.
-     - ``tests/test_trim.py`` (the 1.75 mV case at a 1.19 mV step); the ``trim`` bench with 40 samples at slow_cold, and row ``trim_residual_nominal`` without mismatch at every corner. Runs at 27 C and 85 C with mismatch are not built yet and are listed.
+     - ``tests/test_trim.py`` (the 1.75 mV case at a 1.19 mV step); the ``trim`` bench with 40 samples at slow_cold, and row ``trim_residual_nominal`` without mismatch at every corner. Runs of 40 mismatch samples at 27 C and 85 C are the make target ``trim-temperatures``, outside CI, recorded in ``doc/trim_temperatures.md``: 40 of 40 within 1 mV at tt, 37 of 40 at fast_hot, which stays listed.
    * - S2
      - A DC bench that holds each input over repeated conversions passes with a switch too slow for 200 kS/s, because nothing has to be acquired.
      - high
@@ -67,5 +67,71 @@ The table gives each case, its severity, what was done about it, and the test or
    * - S3
      - Rows that bind the extracted comparator sit in a configuration that judges schematics.
      - high
-     - The comparator gets a configuration of kind analog once it is drawn. It needs its own locked limits file, so the three rows stay listed in ``signoff/pending`` until the layout, DRC, LVS and extraction pass there.
-     - Listed in ``signoff/pending``.
+     - The drawn comparator has its own configuration of kind analog, ``signoff/honsar_comparator.toml``, with its locked limits. In ``signoff/honsar.toml`` it replaces its four cells and carries its layout, so ``offset_sigma``, ``trim_residual`` and ``resolve_time`` run on its extracted netlist.
+     - ``signoff run`` on both configurations in CI: DRC, LVS and extraction of the comparator, and ``resolve_time`` at three corners on its extracted netlist.
+   * - L1
+     - The clocked trip moved 0.1 mV between trim codes 15 and 16 at tt against 1.05 mV at DC, and codes 15 and 16 tripped in reverse order at fast_hot. A probe at tt confirmed the cause: when the StrongARM pulls the preamplifier outputs down by 45 mV, the 1-unit group node falls 36 mV and the 16-unit one 10 mV, so each group dumps a charge set by its fixed capacitance, not its current.
+     - high
+     - The trim DAC is 31 identical unit cells, each a unit source with its own pair of steering switches, typed out by ``scripts/make_trimdac.py``. Every charge of the trim DAC then scales with its current. The carry ratios read 1.00 at all three carries at every corner (schematic), against 0.12 to 0.78, and -0.23 at fast_hot, before.
+     - Rows ``trim_carry_low`` and ``trim_carry_high`` of ``trim_codes`` at every corner; ``tests/test_trimdac_generator.py``.
+   * - L2
+     - ``comparator_noise`` integrated only the preamplifier and trim DAC, leaving out the StrongARM's own noise.
+     - high
+     - The bench reads the integration time and the gate common mode of the StrongARM from a transient, runs ``.noise`` on a copy of its input pair and tail at that bias, integrates it over the integration time, refers it through the preamplifier gain and adds it in quadrature. It prints both terms and says that the figure is an estimate from ``.noise``. The cross-coupled pairs are left out, so the latch term is a lower bound. The row is judged on the comparator's schematic with its estimated wire loads, as the specification gives it, and the extracted comparator's figure is printed beside it; the extracted one is lower, because the drawn preamplifier outputs carry more capacitance, which narrows the noise band.
+     - Row ``comparator_noise`` at every corner; ``tests/test_comparator_noise.py``.
+   * - L3
+     - The bit-8 step was 0.138% short at fast_hot, because Cp read 3.4 units of the first 22.3 fF unit there against 2.8 at tt.
+     - medium
+     - The unit is a 5.0 um cap_cmim (about 38.3 fF), so 2·Cu sits near the middle of Cp over the corners. The drivers grew with it. ``dac_step`` reads -0.032%, +0.0075% and +0.031% at fast_hot, tt and slow_cold, and ``dac_settling`` stays under 39 ns.
+     - Rows ``dac_gain_error_low`` and ``dac_gain_error_high`` of ``dac_step`` at every corner.
+   * - L4
+     - The switch bench's operating point needed gmin stepping at slow_cold, and could fall back to a transient one, so the held top plate started from an undefined charge.
+     - low
+     - A ``.nodeset`` puts the top plate and middle node at the input level, which each run sets with ``alterparam`` and ``reset``. The slow_cold log shows no stepping.
+     - The ``switch`` bench's run log at every corner.
+   * - L5
+     - R4 (gain at trim codes 0 and 31) and R5 (tail current over the supply range) had no run.
+     - medium
+     - Rows of the project's own in ``preamp_op``.
+     - Rows ``preamp_gain_trim_ends`` and ``preamp_tail_supply`` at every corner.
+   * - M1
+     - The T-switch's on-resistance peaked near mid-rail at slow_cold, so a tracked full-scale 10 kHz sine showed 0.867 mV rms of harmonics there.
+     - high
+     - Both PMOS wells on the middle node, which removes their body effect; the outer gate widened to 45 um and 42 um, where it costs nothing in hold; the inner gate at 4 um and 16 um, set by the hold error at fast_hot. Harmonics now 0.237 mV at slow_cold, 0.021 mV at tt and 0.014 mV at fast_hot (schematic switches, first-cut comparator schematic attached).
+     - Row ``tracking_harmonics`` of ``tracking`` at every corner; the planted fault ``tests/faults/tgate_inner_well_on_supply.patch``, which it catches.
+   * - M2
+     - The model's rows run without mismatch, so a mismatch draw inside the model bench would be empty.
+     - medium
+     - The model will draw the DAC's mismatch from the kit's coefficient for cap_cmim with a fixed seed.
+     - The model, not built yet and listed.
+   * - M3
+     - Once the comparator is drawn, both configurations simulate its extracted netlist, so a fault planted in one of its xschem cells moves no figure.
+     - medium
+     - The circuit fault aims at the T-switch, which stays schematic, and the layout fault at the comparator's layout script.
+     - ``[[fault]]`` entries: ``tgate_inner_well_on_supply.patch`` fails ``tracking_harmonics``; ``latch_input_width.patch`` fails the comparator's LVS.
+   * - N1
+     - A hand model with textbook thresholds gave 0.5 mV to 3.6 mV of tracking harmonics at slow_cold for the changed T-switch, and noted that the SNDR budget has no term for tracking distortion or droop.
+     - high
+     - Checked on the transistors instead of a threshold guess: ``tracking`` reads 0.237 mV at slow_cold. The tracking and droop terms go into the model's SNDR budget, stated at slow_cold as well as fast_hot.
+     - Row ``tracking_harmonics`` at every corner; the model's ``sndr`` at every corner, not built yet and listed.
+   * - N2
+     - With R_on at the old 7 kohm target and the larger DAC, tracking would have only 5.3 time constants.
+     - medium
+     - The switch now reads 2.03 kohm at slow_cold, which gives about 16 time constants with the 500 ohm source. ``adc_dc`` converts right after each change of its input, large and near-zero inputs of opposite sign alternating (S2).
+     - Row ``switch_on_resistance``; ``adc_dc`` at every corner.
+   * - N3
+     - In hold, a PMOS well on the middle node (vcm) is forward biased toward a top plate at 0.9 V, and no bench measured the droop at full scale.
+     - high
+     - Measured rather than estimated: at fast_hot the top plate at 0.9 V droops 0.8 mV over 3 us and the one at 0 V 1.5 mV, and over the one clock period before the first DAC move 0.113 LSB. Well switches were not needed.
+     - Row ``switch_full_scale_droop`` of ``switch`` at every corner; ``switch_hold_error`` for the converted range.
+   * - N4
+     - The device count of the comparator grew to about 130 with the trim DAC's unit cells, so the mismatch runs cost more than the plan's estimate.
+     - low
+     - Each comparator bench was timed on the extracted netlist before CI (see the README's table of benches).
+     - The CI run's own time, printed by ``.ci/run``.
+   * - N5
+     - The changed plan gave Cp as 65 fF to 80 fF, while 2.33 units of 38.3 fF is 89 fF.
+     - low
+     - The figures in units are the measured ones; Cp is 64 fF to 89 fF.
+     - ``dac_step`` at every corner.
+

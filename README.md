@@ -18,24 +18,49 @@ The weak-inversion input pair is what sets the comparator apart. The loads' offs
 
 ## Results
 
-The figures below come from the CI run of commit a5f082c (`signoff run signoff/honsar.toml`, 24 minutes on 8 cores). Every one is from the schematic with estimated wire loads, and none is from an extracted layout yet, because the comparator is not drawn. Each names the bench and the corner that gave the worst value. Rows that are not met, and parts that are not built, are in `signoff/pending`, which CI prints.
+The figures below come from the CI run of commit CI_COMMIT (`.ci/run` on a clean clone, CI_WALL on 8 cores, CI_CPU CPU-minutes). The comparator is drawn, and every figure that runs through it comes from its extracted netlist (C only). The T-switches, the DAC, the divider and the clock buffer stay schematic, with estimated wire loads. Each figure names the bench and the corner that gave the worst value. Rows that are not met, and parts that are not built, are in `signoff/pending`, which CI prints.
 
-| Figure | Limit | Result | Bench and corner |
-|---|---|---|---|
-| Largest code error, eight consecutive conversions of a sine at 200 kS/s | ≤ 2 LSB | 0.83 LSB | `adc_run`, tt |
-| Analog supply current at 200 kS/s | ≤ 30 uA | 11.9 uA | `adc_run`, tt |
-| Largest code error, eight held inputs, trimmed at the corner | ≤ 2 LSB | 1 LSB | `adc_dc`, all three corners |
-| Comparator offset sigma before trim, 40 samples | ≤ 3 mV | 1.95 mV | `comparator_offset`, tt |
-| Samples within 1 mV after the production trim, of 40 | ≥ 95% | 100% | `trim`, slow_cold |
-| Samples within 0.5 mV after the production trim, of 40 (stretch) | ≥ 95% | 87.5% | `trim`, slow_cold |
-| Comparator resolve time for ±0.9 mV | ≤ 150 ns | 3.9 ns | `comparator_speed`, fast_hot |
-| Comparator input-referred noise, an estimate from .noise | ≤ 0.4 mV | 0.34 mV | `comparator_noise`, fast_hot |
-| Failed checks of the SAR logic bench, and outputs unknown after reset | 0 | 0 and 0 | `sar_logic` |
-| DAC bit-8 step against vref/2 | within ±0.05% | -0.14% | `dac_step`, fast_hot, listed as pending |
+RESULTS_TABLE
 
-The noise figure is the .noise of the preamplifier and trim DAC with the latch in reset. ngspice has no periodic noise analysis and its devices are silent in transient, so the StrongARM's own noise is not in it yet. The model rows (model agreement, SNDR, DNL) and the logic flow rows wait for the model and the OpenROAD script.
+The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds two terms in quadrature: the preamplifier and trim DAC, integrated at the preamplifier output in reset and divided by its gain, and the StrongARM input pair, biased at its evaluation operating point read from a transient, integrated over the evaluation time read from the same transient and referred through the preamplifier gain. The StrongARM's cross-coupled pairs are left out, so the latch term is a lower bound. The row is judged on the comparator's schematic with its estimated wire loads, the view that the specification gives, and the bench prints the extracted comparator's estimate beside it (`noise_configured_mv`), which is lower because the drawn preamplifier outputs carry more capacitance. The model rows (model agreement, SNDR, DNL) and the logic flow rows wait for the model and the OpenROAD script.
+
+## Benches
+
+Each bench of `signoff/honsar.toml` runs at tt, slow_cold and fast_hot unless a row names fewer. The times are CPU time on one core at tt, from single runs with `signoff sim`.
+
+| Bench | What it runs | Rows | View of the comparator | Time |
+|---|---|---|---|---|
+| `switch` | T-switch, divider and DAC: R_on sweep, droop, switch-off steps, bit-8 settling | `switch_on_resistance`, `switch_hold_error`, `switch_full_scale_droop`, `dac_settling` | none | 40 s |
+| `tracking` | both T-switches tracking a full-scale 10 kHz sine onto the DAC | `tracking_harmonics` | extracted | 60 s |
+| `dac_step` | bit-8 step on the held top plates | `dac_gain_error_low`, `dac_gain_error_high` | extracted | 90 s |
+| `preamp_op` | preamplifier and trim DAC: operating point, gain, trim step and span, tail over the supply | `preamp_*`, `latch_overdrive`, `trim_span`, `trim_step` | schematic of the two cells | 12 s |
+| `latch_speed` | clock buffer, StrongARM and SR latch | `latch_resolve`, `latch_decisions`, `latch_reset` | schematic of the two cells | 21 s |
+| `comparator_offset` | one staircase a sample, -10 mV to +10 mV in 0.5 mV steps | `offset_sigma` (40 samples at tt) | extracted | 39 s a sample |
+| `comparator_speed` | trip by a coarse and a fine staircase, then ±0.9 mV about it, codes 15 and 16 | `resolve_time` | extracted | 42 s |
+| `comparator_noise` | `.noise` of the comparator in reset, and of the StrongARM pair at its evaluation bias | `comparator_noise` | schematic, extracted printed beside it | 90 s |
+| `trim_codes` | clocked trip at codes 0, 7, 8, 15, 16, 23, 24 and 31 | `trim_carry_low`, `trim_carry_high` | extracted | 140 s |
+| `trim` | production trim procedure, then the residual | `trim_residual` (40 samples at slow_cold), `trim_residual_nominal` | extracted | 95 s a sample |
+| `adc_run` | whole converter, eight consecutive conversions of a sine | `function_typical`, `supply_current` (tt) | extracted | 315 s |
+| `adc_dc` | trim search, then eight held inputs in consecutive conversions | `dc_accuracy` | extracted | 395 s |
+| `sar_logic` | self-checking logic bench and reset test in Icarus | `logic_bench`, `logic_reset` | none | 2 s |
+
+The comparator's own configuration, `signoff/honsar_comparator.toml`, judges the drawn comparator alone: DRC in the kit's deck, LVS, extraction, and `resolve_time` on the extracted netlist at the three corners.
+
+The comparator benches run ngspice at a relative tolerance of 1e-3 with steps of up to 10 ns, against the configuration's 1e-4. On the extracted comparator this gave the same decisions of an offset staircase and the same eight codes of `adc_dc` at tt in a half and a third of the time. Where ngspice gives up an analysis at that tolerance, the comparator session repeats it whole at 1e-4 and says so in its output.
+
+## Layout
+
+![Drawn comparator](doc/honsar_comparator_layout.png)
+
+`layout/honsar_comparator.tcl` draws the comparator in Magic with the kit's device generators, as one cell of 47.6 um by 128.2 um. From the bottom, it holds the logic rows (SR latch, StrongARM and the trim DAC's inverters), the preamplifier loads and the link resistor, the input pair as a cross-quad in one n-well tied to its common source with dummies at both ends, the tail and its mirror, and the trim DAC's 8 by 4 array of unit cells, with each binary group spread about the array's centre. Every row has its own tap strip. `scripts/kit_rules.py` measures LU.b and the wide-metal spacing on the GDS in CI as well (farthest N+ 6.4 um from a substrate tie).
 
 ## Commands
+
+Check the switch, the divider and the DAC at the typical corner while you design (about a minute):
+
+```
+make quick
+```
 
 Convert a sine at the typical corner on transistors and print the codes:
 
@@ -49,7 +74,14 @@ Run the tests, then the whole sign-off:
 make test
 ```
 
-`make test` runs the Python tests and then `signoff run signoff/honsar.toml`. The project needs the sign-off command `signoff`, as well as ngspice with XSPICE and d_cosim, xschem, Icarus Verilog and Python 3 with numpy, scipy and pytest. `.ci/run` installs the packages. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`make test` runs the Python tests, the project's rule script on the comparator's GDS, and then `signoff run` on `signoff/honsar_comparator.toml` and `signoff/honsar.toml`. The project needs the sign-off command `signoff`, as well as ngspice with XSPICE and d_cosim, xschem, Magic, Netgen, KLayout with its Python module (named by `PYTHON_EXE`), Icarus Verilog and Python 3 with numpy, scipy and pytest. `.ci/run` installs the packages. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Two longer runs stay outside CI, and their results are recorded in `doc/`:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives | `doc/crossings.md` |
+| `make trim-temperatures` | the trim with 40 mismatch samples at 27 C and 85 C | `doc/trim_temperatures.md` |
 
 ## Ports of the analog macro
 
@@ -72,10 +104,14 @@ The SAR logic `honsar_sar` has the inputs `clk`, `rst_n` and `comp`, and drives 
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells. `honsar_cdac.sch` is typed out by `scripts/make_cdac.py` |
+| `xschem/` | Leaf cells. `honsar_cdac.sch` and `honsar_trimdac.sch` are typed out by `scripts/make_cdac.py` and `scripts/make_trimdac.py` |
 | `spice/` | The comparator and the analog macro above the leaf cells |
+| `layout/` | The comparator's Magic script |
 | `rtl/` | SAR logic |
 | `benches/` | ngspice decks, command benches and the logic testbench |
 | `honsar/` | Measurement code and the production trim procedure |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table and notes on design failures |
+| `signoff/` | Sign-off configurations, the locked limits and the pending list |
+| `crossings/` | The configuration of the crossings, outside CI |
+| `doc/` | Design review table, notes on design failures, the records of the runs outside CI and the layout plot |
+| `scripts/` | Schematic generators, the kit rule script and the layout plot |
+| `tests/` | Python tests, their cases and the planted faults |
