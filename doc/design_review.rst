@@ -72,7 +72,7 @@ The table gives each case, its severity, what was done about it, and the test or
    * - L1
      - The clocked trip moved 0.1 mV between trim codes 15 and 16 at tt against 1.05 mV at DC, and codes 15 and 16 tripped in reverse order at fast_hot. A probe at tt confirmed the cause: when the StrongARM pulls the preamplifier outputs down by 45 mV, the 1-unit group node falls 36 mV and the 16-unit one 10 mV, so each group dumps a charge set by its fixed capacitance, not its current.
      - high
-     - The trim DAC is 31 identical unit cells, each a unit source with its own pair of steering switches, typed out by ``scripts/make_trimdac.py``. Every charge of the trim DAC then scales with its current. The carry ratios read 1.00 at all three carries at every corner (schematic), against 0.12 to 0.78, and -0.23 at fast_hot, before.
+     - The trim DAC is 31 identical unit cells, each a unit source with its own pair of steering switches, typed out by ``scripts/make_trimdac.py``. Every charge of the trim DAC then scales with its current. The carry ratios read 1.00 at all three carries at every corner on the schematic, and 1.00 to 1.12 on the extracted comparator, against 0.12 to 0.78, and -0.23 at fast_hot, before.
      - Rows ``trim_carry_low`` and ``trim_carry_high`` of ``trim_codes`` at every corner; ``tests/test_trimdac_generator.py``.
    * - L2
      - ``comparator_noise`` integrated only the preamplifier and trim DAC, leaving out the StrongARM's own noise.

@@ -20,7 +20,23 @@ The weak-inversion input pair is what sets the comparator apart. The loads' offs
 
 The figures below come from the CI run of commit CI_COMMIT (`.ci/run` on a clean clone, CI_WALL on 8 cores, CI_CPU CPU-minutes). The comparator is drawn, and every figure that runs through it comes from its extracted netlist (C only). The T-switches, the DAC, the divider and the clock buffer stay schematic, with estimated wire loads. Each figure names the bench and the corner that gave the worst value. Rows that are not met, and parts that are not built, are in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+| Figure | Limit | Result | View | Bench and corner |
+|---|---|---|---|---|
+| Largest code error, eight consecutive conversions of a sine at 200 kS/s | ≤ 2 LSB | 0.56 LSB | extracted comparator, schematic switches and DAC | `adc_run`, tt |
+| Analog supply current at 200 kS/s | ≤ 30 uA | 14.5 uA | extracted comparator, schematic switches and DAC | `adc_run`, tt |
+| Largest code error, eight held inputs, trimmed at the corner | ≤ 2 LSB | 1 LSB | extracted comparator, schematic switches and DAC | `adc_dc`, fast_hot |
+| Comparator offset sigma before trim, 40 samples | ≤ 3 mV | 1.88 mV | extracted | `comparator_offset`, tt |
+| Samples within 1 mV after the production trim, of 40 | ≥ 95% | 100% | extracted | `trim`, slow_cold |
+| Samples within 0.5 mV after the production trim, of 40 (stretch) | ≥ 95% | 92.5% | extracted | `trim`, slow_cold |
+| Comparator resolve time for ±0.9 mV | ≤ 150 ns | 6.05 ns | extracted | `comparator_speed`, fast_hot, in both configurations |
+| Comparator input-referred noise, an estimate from .noise | ≤ 0.4 mV | 0.307 mV (extracted: 0.199 mV) | schematic | `comparator_noise`, fast_hot |
+| DRC errors and LVS of the drawn comparator | 0, match | 0, match | layout | `signoff/honsar_comparator.toml` |
+| Farthest N+ from a substrate tie, wide-metal spacing violations | ≤ 20 um, 0 | 6.4 um, 0 | layout | `scripts/kit_rules.py` |
+| Harmonics of a tracked full-scale 10 kHz sine | ≤ 0.3 mV rms | 0.237 mV | schematic switches and DAC, extracted comparator | `tracking`, slow_cold |
+| DAC bit-8 step against vref/2 | within ±0.05% | -0.029% to +0.027% | schematic DAC, extracted comparator | `dac_step`, fast_hot and slow_cold |
+| Trim carry steps over the mean step | 0.5 to 1.5 | 1.00 to 1.12 | extracted | `trim_codes`, slow_cold |
+| Trimmed residual without mismatch | ≤ 1 mV | 0.8 mV | extracted | `trim`, fast_hot |
+| Failed checks of the SAR logic bench, and outputs unknown after reset | 0 | 0 and 0 | RTL | `sar_logic` |
 
 The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds two terms in quadrature: the preamplifier and trim DAC, integrated at the preamplifier output in reset and divided by its gain, and the StrongARM input pair, biased at its evaluation operating point read from a transient, integrated over the evaluation time read from the same transient and referred through the preamplifier gain. The StrongARM's cross-coupled pairs are left out, so the latch term is a lower bound. The row is judged on the comparator's schematic with its estimated wire loads, the view that the specification gives, and the bench prints the extracted comparator's estimate beside it (`noise_configured_mv`), which is lower because the drawn preamplifier outputs carry more capacitance. The model rows (model agreement, SNDR, DNL) and the logic flow rows wait for the model and the OpenROAD script.
 
