@@ -59,20 +59,6 @@ class Sheet(xschem_sheet.Sheet):
         self.label(x, y - 30, "top")
         self.label(x, y + 30, bottom)
 
-    def transistor(self, kind, x, y, width, gate, drain, source, bulk):
-        self.transistor_count += 1
-        model = f"sg13_lv_{kind}"
-        self.add(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 "
-                 f"{{name=M{self.transistor_count} l=0.13u w={width:g}u ng=1 m=1 "
-                 f"model={model} spiceprefix=X}}\n")
-        self.label(x - 20, y, gate, flip=0)
-        if kind == "pmos":
-            self.label(x + 20, y - 30, source)
-            self.label(x + 20, y + 30, drain)
-        else:
-            self.label(x + 20, y - 30, drain)
-            self.label(x + 20, y + 30, source)
-        self.label(x + 20, y, bulk)
 
 
 def build():
@@ -109,8 +95,10 @@ def build():
             # Bottom-plate driver
             pmos_width = width_um(bit, PMOS_WIDTH_TOP_UM, PMOS_WIDTH_MIN_UM)
             nmos_width = width_um(bit, NMOS_WIDTH_TOP_UM, NMOS_WIDTH_MIN_UM)
-            sheet.transistor("pmos", DRIVER_PMOS_X, y0, pmos_width, control, bottom, "vref", "vref")
-            sheet.transistor("nmos", DRIVER_NMOS_X, y0, nmos_width, control, bottom, "vss", "vss")
+            sheet.transistor("pmos", f"M{sheet.transistor_count + 1}", DRIVER_PMOS_X, y0, pmos_width, 0.13, control, bottom,
+                             "vref", "vref")
+            sheet.transistor("nmos", f"M{sheet.transistor_count + 1}", DRIVER_NMOS_X, y0, nmos_width, 0.13, control, bottom,
+                             "vss", "vss")
             sheet.add(text(f"driver {half}{bit}: width scaled with {units} units", DRIVER_PMOS_X - 40, y0 - 70, NOTE_SIZE))
             sheet.add(text("for a time constant near 5 ns at slow_cold", DRIVER_PMOS_X - 40, y0 - 55, NOTE_SIZE))
 

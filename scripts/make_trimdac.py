@@ -46,18 +46,7 @@ class Sheet(xschem_sheet.Sheet):
     """The trim DAC's sheet."""
 
     def transistor(self, kind, name, x, y, width, length, gate, drain, source, bulk, reason):
-        self.transistor_count += 1
-        model = f"sg13_lv_{kind}"
-        self.add(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 "
-                 f"{{name={name} l={length:g}u w={width:g}u ng=1 m=1 model={model} spiceprefix=X}}\n")
-        self.label(x - 20, y, gate, flip=0)
-        if kind == "pmos":
-            self.label(x + 20, y - 30, source)
-            self.label(x + 20, y + 30, drain)
-        else:
-            self.label(x + 20, y - 30, drain)
-            self.label(x + 20, y + 30, source)
-        self.label(x + 20, y, bulk)
+        super().transistor(kind, name, x, y, width, length, gate, drain, source, bulk)
         self.add(text(reason, x + 130, y - 10, NOTE_SIZE))
 
 

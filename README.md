@@ -18,7 +18,7 @@ The weak-inversion input pair is what sets the comparator apart. The loads' offs
 
 ## Results
 
-The figures below come from the CI run of commit CI_COMMIT (`.ci/run` on a clean clone, CI_WALL on 8 cores, CI_CPU CPU-minutes). The comparator is drawn, and every figure that runs through it comes from its extracted netlist (C only). The T-switches, the DAC, the divider and the clock buffer stay schematic, with estimated wire loads. Each figure names the bench and the corner that gave the worst value. Rows that are not met, and parts that are not built, are in `signoff/pending`, which CI prints.
+The figures below come from the CI run of commit 7e2bd5c (`.ci/run` on a clean clone with an empty HOME, 27 minutes on 8 cores, 193.5 CPU-minutes). The comparator is drawn, and every figure that runs through it comes from its extracted netlist (C only). The T-switches, the DAC, the divider and the clock buffer stay schematic, with estimated wire loads. Each figure names the bench and the corner that gave the worst value. Rows that are not met, and parts that are not built, are in `signoff/pending`, which CI prints.
 
 | Figure | Limit | Result | View | Bench and corner |
 |---|---|---|---|---|
@@ -68,7 +68,7 @@ The comparator benches run ngspice at a relative tolerance of 1e-3 with steps of
 
 ![Drawn comparator](doc/honsar_comparator_layout.png)
 
-`layout/honsar_comparator.tcl` draws the comparator in Magic with the kit's device generators, as one cell of 47.6 um by 128.2 um. From the bottom, it holds the logic rows (SR latch, StrongARM and the trim DAC's inverters), the preamplifier loads and the link resistor, the input pair as a cross-quad in one n-well tied to its common source with dummies at both ends, the tail and its mirror, and the trim DAC's 8 by 4 array of unit cells, with each binary group spread about the array's centre. Every row has its own tap strip. `scripts/kit_rules.py` measures LU.b and the wide-metal spacing on the GDS in CI as well (farthest N+ 6.4 um from a substrate tie).
+`layout/honsar_comparator.tcl` draws the comparator in Magic with the kit's device generators, as one cell of 47.6 um by 128.2 um. From the bottom, it holds the logic rows (SR latch, StrongARM and the trim DAC's inverters), the preamplifier loads and the link resistor, the input pair as a cross-quad in one n-well tied to its common source with dummies at both ends, the tail and its mirror, and the trim DAC's 8 by 4 array of unit cells, with each binary group spread about the array's centre. Every row has its own tap strip. The load pieces are placed ABBA, which puts outp on the outer pieces, so its extracted wiring is about 106 fF against 98 fF on outn; the offset that this leaves is common to every sample and is trimmed with the rest. `scripts/kit_rules.py` measures LU.b and the wide-metal spacing on the GDS in CI as well (farthest N+ 6.4 um from a substrate tie).
 
 ## Commands
 
