@@ -112,7 +112,7 @@ crossings: all
 	signoff run crossings/honsar_crossings.toml
 
 # Trim 40 mismatch samples at 27 C and 85 C
-# Outside CI, about 40 CPU-minutes a corner; record the result in doc/trim_temperatures.md.
+# Outside CI, about 30 minutes on 8 cores; record the result in doc/trim_temperatures.md.
 trim-temperatures: all
 	signoff sim signoff/honsar.toml trim --corner tt,fast_hot --samples 40 --out build/trim_temperatures
 

@@ -151,8 +151,8 @@ def measure(comparator, suffix=""):
 
     print(f"comparator_noise: preamplifier and trim DAC, .noise from {LOWEST_HZ:g} Hz to {HIGHEST_HZ:g} Hz "
           f"at trim code {CODE}", flush=True)
-    preamp = comparator.noise_rms(CODE, LOWEST_HZ, HIGHEST_HZ)
-    gain = comparator.preamp_gain(CODE)
+    gain = comparator.preamp_gain(CODE, LOWEST_HZ)
+    preamp = comparator.output_noise_rms(CODE, LOWEST_HZ, HIGHEST_HZ) / gain
 
     print("comparator_noise: StrongARM integration time and gate voltage from a transient", flush=True)
     windows, gates = integration_windows(comparator.evaluation_record(CODE), vdd)

@@ -113,10 +113,7 @@ def schematic_comparator(netlist, folder):
         text = re.sub(rf"(?ims)^\s*\.subckt\s+{cell}\s.*?^\s*\.ends\b[^\n]*\n", "", text)
     copy = Path(folder) / "cells_without_comparator.spice"
     copy.write_text(text)
-    lines = [f".include {ROOT}/spice/honsar_comparator.spice"]
-    lines += [f".include {built_netlist(cell)}" for cell in COMPARATOR_CELLS]
-    if "honsar_clkbuf" not in supplied_cells(copy):
-        lines.append(f".include {built_netlist('honsar_clkbuf')}")
+    lines = [comparator_levels(copy)] + [f".include {built_netlist(cell)}" for cell in COMPARATOR_CELLS]
     return copy, "\n".join(lines)
 
 
@@ -213,6 +210,15 @@ class Comparator:
         """Give every later decision a seeded input noise of this rms."""
         self.session.command(f"alterparam noise_sigma={sigma_v:.6g}", "reset")
 
+    def output_noise_rms(self, code, lowest_hz=1e3, highest_hz=1e9):
+        """Noise between the preamplifier outputs in reset, from .noise integrated over the band, in V rms."""
+        found = self.session.values(f"alterparam trim_code={code}", "reset",
+                                    f"noise v(xcomparator.outp,xcomparator.outn) vinput_ac dec 20 {lowest_hz:g} {highest_hz:g}",
+                                    "print onoise_total")
+        if "onoise_total" not in found:
+            raise MeasurementError("ngspice printed no onoise_total")
+        return found["onoise_total"]
+
     def noise_rms(self, code, lowest_hz=1e3, highest_hz=1e9):
         """Input-referred noise of the preamplifier and trim DAC in reset, from .noise, in V rms.
 
@@ -220,17 +226,7 @@ class Comparator:
         on the preamplifier's output. Dividing the spectrum by the gain at each frequency instead would
         blow up above the preamplifier's bandwidth.
         """
-        found = self.session.values(f"alterparam trim_code={code}", "reset",
-                                    f"noise v(xcomparator.outp,xcomparator.outn) vinput_ac dec 20 {lowest_hz:g} {highest_hz:g}",
-                                    "print onoise_total",
-                                    f"ac lin 1 {lowest_hz:g} {lowest_hz:g}",
-                                    "let preamp_gain = mag(v(xcomparator.outp) - v(xcomparator.outn))",
-                                    "print preamp_gain")
-        if "onoise_total" not in found or "preamp_gain" not in found:
-            raise MeasurementError("ngspice printed no onoise_total or no gain")
-        if found["preamp_gain"] <= 0:
-            raise MeasurementError("the preamplifier has no gain")
-        return found["onoise_total"] / found["preamp_gain"]
+        return self.output_noise_rms(code, lowest_hz, highest_hz) / self.preamp_gain(code, lowest_hz)
 
     def preamp_gain(self, code, frequency_hz=1e3):
         """Differential gain from the comparator's input to the preamplifier outputs, from .ac at a trim code."""
