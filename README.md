@@ -18,7 +18,7 @@ The weak-inversion input pair is what sets the comparator apart. The loads' offs
 
 ## Results
 
-The figures below come from the CI run of commit 7e2bd5c (`.ci/run` on a clean clone with an empty HOME, 27 minutes on 8 cores, 193.5 CPU-minutes). The comparator is drawn, and every figure that runs through it comes from its extracted netlist (C only). The T-switches, the DAC, the divider and the clock buffer stay schematic, with estimated wire loads. Each figure names the bench and the corner that gave the worst value. Rows that are not met, and parts that are not built, are in `signoff/pending`, which CI prints.
+The figures below come from the CI run of commit 7e2bd5c (`.ci/run` on a clean clone with an empty HOME, 27 minutes on 8 cores, 193.5 CPU-minutes). A clean-clone run of commit 017bfe5 gave the same figures in 31 minutes and 227.6 CPU-minutes, which is over the 200 CPU-minutes that CI may use; the CPU time varies with the load on the 8 cores, and the overrun is listed in `signoff/pending`. The comparator is drawn, and every figure that runs through it comes from its extracted netlist (C only). The T-switches, the DAC, the divider and the clock buffer stay schematic, with estimated wire loads. Each figure names the bench and the corner that gave the worst value. Rows that are not met, and parts that are not built, are in `signoff/pending`, which CI prints.
 
 | Figure | Limit | Result | View | Bench and corner |
 |---|---|---|---|---|
