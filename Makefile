@@ -76,6 +76,22 @@ build/rtl/honsar_sar_cosim.vvp: rtl/honsar_sar.sv benches/honsar_sar_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
 
+# Datasheet tables and plots from a sign-off run
+# RUN is the project folder of a finished run of both configurations, such as a clean clone after .ci/run,
+# and RUN_NAME names it in the datasheet. Outside CI.
+.PHONY: datasheet
+datasheet:
+	@test -n "$(RUN)" -a -n "$(RUN_NAME)" || { echo "make datasheet RUN=folder RUN_NAME='the CI run of commit ...'"; exit 1; }
+	$(PYTHON) scripts/datasheet_tables.py $(RUN) "$(RUN_NAME)"
+	$(PYTHON) scripts/plot_datasheet.py $(RUN)
+
+# Run the SAR logic through the OpenROAD flow
+# The flow starts afresh in build/flow, since its own rules do not follow changes to its settings.
+.PHONY: flow
+flow:
+	rm -rf build/flow
+	$(PYTHON) benches/sar_flow.py build/flow
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 

@@ -1,5 +1,11 @@
 * Honsar logic and bridges
 
+* Leakage to ground at every node
+* The logic holds sample low in reset, so the top plates float at the operating point, and without a path to
+* ground ngspice finds it only through its transient fallback. 1 Tohm moves a held top plate by under 0.1 uV
+* over a conversion.
+.option rshunt=1e12
+
 * Bridges between the SAR logic and the analog macro
 * Each bridge stands for the logic's own input or output stage, with a 150 ps edge.
 alogic_in [clk_logic reset_level comp] [clock_bit reset_bit comp_bit] to_logic

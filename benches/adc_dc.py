@@ -9,14 +9,45 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from benches.trim import trim_comparator  # noqa: E402
-from honsar import conversion  # noqa: E402
-from honsar.comparator_bench import Comparator, logic_threshold  # noqa: E402
-from honsar.converter_bench import mid_code_input, run_held_inputs  # noqa: E402
+from honsar import block_runs, conversion, model  # noqa: E402
+from honsar.comparator_bench import Comparator, environment, find_trip, logic_threshold  # noqa: E402
+from honsar.converter_bench import mid_code_input, run_held_inputs, stepped_levels  # noqa: E402
 from honsar.waveforms import MeasurementError, read_table  # noqa: E402
 
 # Held inputs at code centres, four of each sign up to about 0.79 V
 # Large and near-zero values of opposite sign alternate, so that each conversion must acquire its input.
 CODES = (961, 506, 62, 517, 813, 358, 210, 665)
+
+# Trip search for the model
+# The trim keeps the code whose count is nearer one half, so the trip there lies within about half a step
+# of zero, and a coarse staircase of 1 mV either side of the count's estimate holds it.
+TRIP_SEARCH = {"half_span_v": 1e-3, "coarse_step_v": 0.5e-3, "fine_step_v": 0.1e-3}
+
+
+def log(text):
+    print(f"adc_dc: {text}", flush=True)
+
+
+def pwl_source(text):
+    """The deck's PWL text of one input side as a function of time, held at its ends."""
+    points = np.array(text.split(), dtype=float).reshape(-1, 2)
+    return lambda time: np.interp(time, points[:, 0], points[:, 1])
+
+
+def model_codes(folder, levels, instants, trip_v):
+    """Model codes of the same inputs, noise off, on parameters from this corner's own runs.
+
+    The DAC and the switch get their block runs here, and the comparator's trip comes from the trim's
+    session at the code in use.
+    """
+    halves, parasitic, dac = block_runs.dac_figures(folder, log)
+    voltage, resistance = block_runs.switch_resistance(folder)
+    hold_levels, held = block_runs.switch_hold(folder, halves[0].sum() + parasitic[0], dac["capacitor"], conversion.PERIOD_S)
+    parameters = model.Parameters(vref_v=float(environment("SIGNOFF_VREF")), halves_f=halves, parasitic_f=parasitic,
+                                  offset_v=trip_v, noise_v=0.0, temperature_k=float(environment("SIGNOFF_TEMP")) + 273.15,
+                                  switch_v=voltage, switch_ohm=resistance, hold_v=hold_levels, hold_error_v=held)
+    positive, negative = (pwl_source(text) for text in stepped_levels(levels))
+    return model.convert(parameters, model.sample(parameters, positive, negative, instants))
 
 
 def main():
@@ -24,7 +55,12 @@ def main():
     try:
         comparator = Comparator(folder)
         try:
-            result, _ = trim_comparator(comparator, lambda text: print(f"adc_dc: {text}", flush=True))
+            result, _ = trim_comparator(comparator, log)
+
+            # Trip at the trim code without noise, for the model
+            # A count of none or all of 16 bounds the residual only, so a staircase reads the trip itself.
+            comparator.add_noise(0.0)
+            trip = find_trip(comparator, result.code, result.residual_v, **TRIP_SEARCH)
         finally:
             comparator.close()
 
@@ -36,10 +72,15 @@ def main():
         if len(codes) != len(levels):
             raise MeasurementError(f"{len(codes)} conversions finished, not {len(levels)}")
         errors = conversion.code_errors(codes, levels)
-        for level, code, error in zip(levels, codes, errors):
-            print(f"adc_dc: input {level * 1e3:+8.2f} mV, code {code:4d}, error {error:+.2f} LSB")
+
+        # Model with noise off at the transistors' sampling instants
+        predicted = model_codes(folder, levels, instants, trip)
+        for level, code, error, expected in zip(levels, codes, errors, predicted):
+            log(f"input {level * 1e3:+8.2f} mV, code {code:4d}, error {error:+.2f} LSB, model {expected:4d}")
         print(f"trim_code = {result.code}")
         print(f"error_lsb = {np.max(np.abs(errors)):.4f}")
+        print(f"model_trip_mv = {trip * 1e3:.4f}")
+        print(f"model_error_lsb = {np.max(np.abs(predicted - codes)):.4f}")
     except MeasurementError as error:
         print(f"adc_dc: {error}", file=sys.stderr)
         return 1

@@ -35,5 +35,8 @@ xplaten inn 0 cap_cmim w=161.6u l=161.6u
 xcomparator inp inn clk_comp trim4 trim3 trim2 trim1 trim0 ibias comp valid avdd 0 honsar_comparator
 
 * Logic input as the load
+* The bridge also makes ngspice cut trtol to 1 for the whole deck, which the decisions need: with capacitors
+* in its place and trtol at its default of 7, a 0.1 mV staircase on the extracted comparator at slow_cold turned
+* back from 1 to 0 at one level and moved the trip by 0.2 mV, in 0.55 times the run time.
 alogic_in [clk_logic comp] [clock_bit comp_bit] to_logic
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p

@@ -6,14 +6,22 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from honsar import trim  # noqa: E402
-from honsar.comparator_bench import find_trip, run_bench  # noqa: E402
+from honsar.comparator_bench import fine_trip, run_bench  # noqa: E402
 
 DECISIONS = 16
 
 # Residual search
-# A coarse staircase about zero brackets the residual and a fine one of 0.1 mV reads it. The decisions
-# carry the seeded noise, up to about 0.3 mV rms at fast_hot, so the fine staircase spans 1 mV either side.
-SEARCH = {"half_span_v": 1.5e-3, "coarse_step_v": 0.5e-3, "fine_step_v": 0.1e-3, "fine_half_span_v": 1e-3}
+# One staircase of 0.1 mV about the residual that the procedure estimated reads the residual. The decisions
+# carry the seeded noise, up to about 0.3 mV rms at fast_hot, so it spans 1 mV either side, and it is moved
+# or widened where the estimate, a bound when the count is none or all, leaves the trip outside.
+SEARCH = {"step_v": 0.1e-3, "half_span_v": 1e-3}
+
+
+def residual_trip(comparator, code, estimate_v):
+    """Trip point at the chosen code, from a staircase about the procedure's estimate."""
+    found = fine_trip(comparator, code, estimate_v, **SEARCH)
+    print(f"trim: code {code}, residual staircase about {estimate_v * 1e3:+.3f} mV, trip {found * 1e3:+.3f} mV", flush=True)
+    return found
 
 
 def trim_comparator(comparator, log=print):
@@ -34,8 +42,8 @@ def trim_comparator(comparator, log=print):
 
 def trim_and_check(comparator):
     result, _ = trim_comparator(comparator, lambda text: print(text, flush=True))
-    print("trim: residual staircases at the chosen code", flush=True)
-    residual = find_trip(comparator, result.code, 0.0, **SEARCH)
+    print("trim: residual staircase at the chosen code", flush=True)
+    residual = residual_trip(comparator, result.code, result.residual_v)
     print(f"trim_code = {result.code}")
     print(f"estimated_residual_mv = {result.residual_v * 1e3:.4f}")
     print(f"residual_mv = {abs(residual) * 1e3:.4f}")

@@ -42,8 +42,8 @@ The table gives each case, its severity, what was done about it, and the test or
    * - R6
      - The SNDR budget left out clipping of the last half LSB and used typical noise.
      - medium
-     - R1 removes the gain term; the budget is stated at fast_hot.
-     - The ``model`` bench, which is not built yet and is listed.
+     - R1 removes the gain term. The ``model`` bench prints the budget's terms at every corner beside the SNDR of its record: quantization, noise, clipping of the last half LSB, mismatch, kT/C, and the tracking and held-error terms that N1 added.
+     - Rows ``sndr`` and ``dnl`` of the ``model`` bench at every corner; ``tests/test_model.py`` (ideal converter within 0.1 dB of 61.96 dB, clipping term).
    * - R7
      - The trim DAC has no zero code, so at a fixed code one polarity of the ±0.9 mV speed test sees little input.
      - medium
@@ -52,7 +52,7 @@ The table gives each case, its severity, what was done about it, and the test or
    * - R8
      - The comparator netlist is near 85 devices and the trim search needs several trials, so mismatch runs cost five times the first estimate.
      - medium
-     - Staircase of ±10 mV in 0.25 mV steps; trim trials of 16 decisions in one ngspice session driven through its pipe mode; planted faults aimed at single-run rows.
+     - One staircase a sample from -10 mV to +10 mV, in 0.5 mV steps within 5 mV and 1 mV steps beyond; trim trials of 16 decisions in one ngspice session driven through its pipe mode, and the residual read by one staircase about the trim's own estimate; planted faults aimed at single-run rows; long records in the model.
      - The CI run's own time, printed by ``.ci/run``; each bench's run folder keeps its log.
    * - S1
      - A binary search on the comparator's sign stops at the last code before the flip and can leave up to a whole step, more than 1 mV where the step is largest.
@@ -102,18 +102,18 @@ The table gives each case, its severity, what was done about it, and the test or
    * - M2
      - The model's rows run without mismatch, so a mismatch draw inside the model bench would be empty.
      - medium
-     - The model will draw the DAC's mismatch from the kit's coefficient for cap_cmim with a fixed seed.
-     - The model, not built yet and listed.
+     - The ``model`` bench reads the unit's mismatch coefficient (1 %·um) from the kit's cap_cmim mismatch model file, prints the unit's sigma (0.2 % for the 5.0 um unit), and draws each DAC half from it with a fixed seed.
+     - ``model`` bench at every corner (its figure ``unit_mismatch_pct``); ``tests/test_model.py``, which reads the coefficient from a library file of the kit's form and fails where the library is missing or its mismatch is garbled.
    * - M3
      - Once the comparator is drawn, both configurations simulate its extracted netlist, so a fault planted in one of its xschem cells moves no figure.
      - medium
      - The circuit fault aims at the T-switch, which stays schematic, and the layout fault at the comparator's layout script.
-     - ``[[fault]]`` entries: ``tgate_inner_well_on_supply.patch`` fails ``tracking_harmonics``; ``latch_input_width.patch`` fails the comparator's LVS.
+     - ``[[fault]]`` entries: ``tgate_inner_well_on_supply.patch`` fails ``tracking_harmonics``; ``tgate_outer_nmos_width.patch`` narrows the T-switch's outer NMOS and fails the model's ``sndr`` through the on-resistance that the model takes from the switch; ``latch_input_width.patch`` fails the comparator's LVS.
    * - N1
      - A hand model with textbook thresholds gave 0.5 mV to 3.6 mV of tracking harmonics at slow_cold for the changed T-switch, and noted that the SNDR budget has no term for tracking distortion or droop.
      - high
      - Checked on the transistors instead of a threshold guess: ``tracking`` reads 0.237 mV at slow_cold. The tracking and droop terms go into the model's SNDR budget, stated at slow_cold as well as fast_hot.
-     - Row ``tracking_harmonics`` at every corner; the model's ``sndr`` at every corner, not built yet and listed.
+     - Row ``tracking_harmonics`` at every corner; the model's ``sndr`` at every corner, whose budget prints the tracking and held-error terms; row ``model_tracking`` at slow_cold, which holds the model's tracking harmonics to within 20% of a transistor run of both switches.
    * - N2
      - With R_on at the old 7 kohm target and the larger DAC, tracking would have only 5.3 time constants.
      - medium

@@ -260,6 +260,7 @@ class Comparator:
 
 def bracketing_staircase(comparator, code, lowest_v, step_v, levels, name):
     """(levels, decisions) of a staircase moved by its span, or widened about its middle, until it holds the trip."""
+    last = None
     for _ in range(SHIFTS):
         found, decisions = comparator.staircase(lowest_v, step_v, levels, code)
         where = bracket(decisions)
@@ -270,9 +271,20 @@ def bracketing_staircase(comparator, code, lowest_v, step_v, levels, name):
             lowest_v -= span / 2
             levels = 2 * levels - 1
         else:
-            lowest_v += span if where == "above" else -span
+            # Move by half a span where the last move went the other way
+            # A noisy trip near the common end of two staircases otherwise sends them back and forth.
+            reach = span / 2 if {where, last} == {"above", "below"} else span
+            lowest_v += reach if where == "above" else -reach
+        last = where
         print(f"comparator: code {code}, {name} staircase {where}, moved", flush=True)
     raise MeasurementError(f"no {name} staircase of {SHIFTS} holds the trip at code {code}")
+
+
+def fine_trip(comparator, code, expected_v, step_v, half_span_v, name="fine"):
+    """Trip point at a code from one staircase of half_span_v either side of the expected trip."""
+    levels = int(round(2 * half_span_v / step_v)) + 2
+    found, decisions = bracketing_staircase(comparator, code, expected_v - half_span_v - step_v, step_v, levels, name)
+    return trip_point(found, decisions)
 
 
 def find_trip(comparator, code, expected_v, half_span_v, coarse_step_v, fine_step_v, fine_half_span_v=None):
@@ -281,16 +293,9 @@ def find_trip(comparator, code, expected_v, half_span_v, coarse_step_v, fine_ste
     The fine staircase spans the coarse step either side unless told more. Where the decisions are noisy,
     give it a few noise sigmas either side, so that its ends stay clear of the trip.
     """
-    levels = int(round(2 * half_span_v / coarse_step_v)) + 2
-    found, decisions = bracketing_staircase(comparator, code, expected_v - half_span_v - coarse_step_v,
-                                            coarse_step_v, levels, "coarse")
-    coarse = trip_point(found, decisions)
-
+    coarse = fine_trip(comparator, code, expected_v, coarse_step_v, half_span_v, "coarse")
     half_span = 0.6 * coarse_step_v if fine_half_span_v is None else fine_half_span_v
-    levels = int(round(2 * half_span / fine_step_v)) + 2
-    found, decisions = bracketing_staircase(comparator, code, coarse - half_span - fine_step_v, fine_step_v,
-                                            levels, "fine")
-    fine = trip_point(found, decisions)
+    fine = fine_trip(comparator, code, coarse, fine_step_v, half_span)
     print(f"comparator: code {code}, coarse {coarse * 1e3:+.3f} mV, fine {fine * 1e3:+.3f} mV", flush=True)
     return fine
 

@@ -23,10 +23,12 @@ def decisions_at_edges(table, threshold_v):
 
 
 def trip_point(levels, decisions):
-    """The input at which decisions turn from 0 to 1, from the count of ones on a rising staircase.
+    """The input at which decisions turn from 0 to 1, from the ones on a rising staircase.
 
-    A noisy comparator flips back and forth near its trip point; counting ones still gives the
-    mean trip point, where a search for the first 1 would be pulled by the noise.
+    Each level stands for the input from halfway to the level below it to halfway to the level above,
+    and each 1 moves the trip down by that width. On equal steps this is the count of ones times the step.
+    A noisy comparator flips back and forth near its trip point; counting ones still gives the mean trip
+    point, where a search for the first 1 would be pulled by the noise.
     """
     levels, decisions = np.asarray(levels, dtype=float), np.asarray(decisions, dtype=int)
     if len(levels) != len(decisions) or len(levels) < 3:
@@ -34,14 +36,14 @@ def trip_point(levels, decisions):
     if not set(np.unique(decisions)) <= {0, 1}:
         raise MeasurementError("a decision is neither 0 nor 1")
     steps = np.diff(levels)
-    step = float(np.median(steps))
-    if step <= 0:
+    if np.median(steps) <= 0:
         raise MeasurementError("the staircase does not rise")
-    if np.any(np.abs(steps - step) > 0.01 * step):
-        raise MeasurementError("the staircase's steps are not equal")
+    if np.any(steps <= 0.01 * np.median(steps)):
+        raise MeasurementError("two levels of the staircase are equal or fall")
     if decisions[0] != 0 or decisions[-1] != 1:
         raise MeasurementError("the trip point lies outside the staircase")
-    return float(levels[-1] + step / 2 - step * np.sum(decisions))
+    edges = np.concatenate(([levels[0] - steps[0] / 2], levels[:-1] + steps / 2, [levels[-1] + steps[-1] / 2]))
+    return float(edges[-1] - np.sum(decisions * np.diff(edges)))
 
 
 def main(argv=None):

@@ -21,9 +21,9 @@ def test_clean_staircase(trip):
 
 
 def test_sign_and_scale():
-    assert staircase.trip_point(LEVELS, ideal(2e-3)) == pytest.approx(2e-3, abs=STEP / 2)
-    assert staircase.trip_point(LEVELS, ideal(-2e-3)) == pytest.approx(-2e-3, abs=STEP / 2)
-    assert staircase.trip_point(LEVELS * 2, ideal(2e-3)) == pytest.approx(4e-3, abs=STEP)
+    assert staircase.trip_point(LEVELS, ideal(2e-3)) == pytest.approx(2e-3, abs=STEP / 2 + 1e-12)
+    assert staircase.trip_point(LEVELS, ideal(-2e-3)) == pytest.approx(-2e-3, abs=STEP / 2 + 1e-12)
+    assert staircase.trip_point(LEVELS * 2, ideal(2e-3)) == pytest.approx(4e-3, abs=STEP + 1e-12)
 
 
 def test_noisy_decisions_give_the_mean_trip():
@@ -49,6 +49,14 @@ def test_repeated_level_fails():
     levels = np.append(LEVELS, LEVELS[-1])
     with pytest.raises(MeasurementError, match="equal"):
         staircase.trip_point(levels, (levels > 0).astype(int))
+
+
+@pytest.mark.parametrize("trip", [-7.4e-3, -4.9e-3, -0.3e-3, 2.2e-3, 5.6e-3, 9.1e-3])
+def test_coarse_outer_levels(trip):
+    # The offset bench's staircase: 1 mV steps beyond 5 mV, 0.5 mV steps within
+    levels = np.concatenate((np.arange(-10, -5) * 1e-3, np.arange(-10, 11) * 0.5e-3, np.arange(6, 11) * 1e-3))
+    step = 1e-3 if abs(trip) > 5e-3 else 0.5e-3
+    assert abs(staircase.trip_point(levels, (levels > trip).astype(int)) - trip) <= step / 2 + 1e-12
 
 
 def test_unequal_lengths_fail():

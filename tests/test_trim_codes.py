@@ -131,10 +131,12 @@ class Noisy(Ideal):
 
 def test_noisy_residual_search_holds_its_trip():
     # The trim bench's search with 0.3 mV rms of noise, the most that fast_hot gives, on 200 residuals
+    # The estimate it starts from is off by up to 1 mV either way, as a count of none or all can leave it.
     errors = []
     for seed in range(200):
         residual = (seed % 21 - 10) * 0.1e-3
+        estimate = residual + (seed % 5 - 2) * 0.5e-3
         comparator = Noisy({15: residual}, 0.3e-3, seed)
-        errors.append(find_trip(comparator, 15, 0.0, **trim.SEARCH) - residual)
+        errors.append(trim.residual_trip(comparator, 15, estimate) - residual)
     assert np.max(np.abs(errors)) < 0.6e-3
     assert abs(np.mean(errors)) < 0.05e-3

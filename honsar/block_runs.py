@@ -1,0 +1,504 @@
+"""Block runs that give the model its parameters"""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from honsar.comparator_bench import ROOT, comparator_levels, environment
+from honsar.harmonics import harmonic_amplitudes
+from honsar.waveforms import MeasurementError, read_table
+
+# Cells that the model's block runs simulate
+CELLS = ("honsar_tgate", "honsar_vcm", "honsar_cdac", "honsar_comparator", "honsar_clkbuf")
+
+BITS = 9
+HALVES = ("a", "b")
+SIDES = ("p", "n")
+
+# Supplies and reference of every deck
+# The reference is 0.9 V behind 20 ohm with a 100 nF bypass, then 2 ohm into vref.
+SUPPLIES = """* Supplies and reference
+vavdd avdd 0 {vdd}
+vreference reference_source 0 {vref}
+rreference reference_source reference_filtered 20
+creference reference_filtered 0 100n
+rreference_pin reference_filtered vref 2"""
+
+# Bench sources of the analog macro
+# The logic levels of the DAC and of sample come from {drives}.
+MACRO = """{title}
+.include {header}
+.include {netlist}
+{levels}
+.include {root}/spice/honsar_adc.spice
+.param trim_code=15
+
+{supplies}
+
+* Bias sink, 1 uA with 10 Mohm in parallel
+ibias ibias 0 1u
+rbias ibias 0 10meg
+
+* Clock held low from 50 ohm
+* The comparator stays in reset, where it sits while the DAC settles before each decision.
+vclock clock_source 0 0
+rclock clock_source clk 50
+
+* Trim code as static levels through 1 kohm
+vtrim0 trim_source0 0 {{vdd*(floor(trim_code/1)-2*floor(trim_code/2))}}
+vtrim1 trim_source1 0 {{vdd*(floor(trim_code/2)-2*floor(trim_code/4))}}
+vtrim2 trim_source2 0 {{vdd*(floor(trim_code/4)-2*floor(trim_code/8))}}
+vtrim3 trim_source3 0 {{vdd*(floor(trim_code/8)-2*floor(trim_code/16))}}
+vtrim4 trim_source4 0 {{vdd*(floor(trim_code/16)-2*floor(trim_code/32))}}
+rtrim0 trim_source0 trim0 1k
+rtrim1 trim_source1 trim1 1k
+rtrim2 trim_source2 trim2 1k
+rtrim3 trim_source3 trim3 1k
+rtrim4 trim_source4 trim4 1k
+
+* Input from 500 ohm a side
+{inputs}
+rinputp input_sourcep vinp 500
+rinputn input_sourcen vinn 500
+
+* Logic levels
+{drives}
+
+* Analog macro
+xadc vinp vinn vref ibias clk trim4 trim3 trim2 trim1 trim0 sample
++ pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0
++ na8 na7 na6 na5 na4 na3 na2 na1 na0 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0
++ comp valid clk_logic avdd 0 honsar_adc
+
+.control
+{control}
+.endc
+.end
+"""
+
+# DAC step times
+# The top plates are held at 50 ns, and bit 8 moves at 100 ns as for a positive held difference: P's a half
+# to vss and N's b half to vref. Each level is read 10 ns before the next edge. The bit-8 half settles to
+# 0.25 LSB in 39 ns at slow_cold, a time constant near 6 ns, so 90 ns leaves it within 1e-6 of its step.
+DAC_HOLD_S = 50e-9
+MOVE_S = 100e-9
+DAC_STOP_S = 200e-9
+EDGE_S = 150e-12
+
+DAC_CONTROL = """tran 1n {stop:.6g} 0 2n
+let top_p = v(xadc.topp)
+let top_n = v(xadc.topn)
+let bottom_ap = v(xadc.xdacp.bottom_a8)
+let bottom_bn = v(xadc.xdacn.bottom_b8)
+{measures}"""
+
+# R_on sweep
+# 100 nA out of the top plate, as in the switch bench, with the input swept from 0 V to 0.9 V.
+SWITCH = """Honsar T-switch on-resistance over the input
+.include {header}
+.include {netlist}
+
+{supplies}
+
+* Input from 500 ohm, switch tracking
+vinput input_source 0 0.45
+rinput input_source in 500
+vsample sample_source 0 {{vdd}}
+rsample sample_source sample 1k
+
+* Switch and divider, 100 nA out of the top plate
+xswitch in top vcm sample avdd 0 honsar_tgate
+xdivider vref vcm 0 honsar_vcm
+itest top 0 100n
+
+.control
+dc vinput 0 0.9 0.01
+set wr_singlescale
+set wr_vecnames
+let top_v = v(top)
+let on_resistance = (v(in) - v(top)) / 100n
+wrdata switch_resistance.dat top_v on_resistance
+.endc
+.end
+"""
+
+# Tracking run
+# Both T-switches track a full-scale sine, as in the tracking bench, with the divider and one kit MIM a
+# side of the DAC's capacitance and Cp in place of the DAC. Against the tracking bench at
+# slow_cold (whole DAC and comparator attached) it read the same harmonics to 0.2% in a tenth of the time.
+# One period is read after 10 us of start-up, with steps of at most 10 ns.
+TRACKING_START_S = 10e-6
+TRACKING = """Honsar sampling switches tracking a sine onto the DAC's capacitance
+.include {header}
+.include {netlist}
+
+{supplies}
+
+* Sine, differential about 0.45 V, from 500 ohm a side
+vinputp input_sourcep 0 sin(0.45 {half_amplitude:.6g} {frequency:.6g} 0 0 0)
+vinputn input_sourcen 0 sin(0.45 {negative_half_amplitude:.6g} {frequency:.6g} 0 0 0)
+rinputp input_sourcep vinp 500
+rinputn input_sourcen vinn 500
+
+* Tracking, sample through 1 kohm
+vsample_source sample_source 0 {{vdd}}
+rsample sample_source sample 1k
+
+* Switches, divider and the DAC's capacitance
+xvcm vref vcm 0 honsar_vcm
+xswitchp vinp topp vcm sample avdd 0 honsar_tgate
+xswitchn vinn topn vcm sample avdd 0 honsar_tgate
+xplatep topp 0 cap_cmim w={side_p:.4f}u l={side_p:.4f}u
+xplaten topn 0 cap_cmim w={side_n:.4f}u l={side_n:.4f}u
+
+.control
+tran 10n {stop:.6g} 0 10n
+set wr_singlescale
+set wr_vecnames
+let top_difference = v(topp) - v(topn)
+wrdata tracking.dat top_difference
+.endc
+.end
+"""
+
+
+# Hold run
+# One T-switch a level, each with its own divider and one kit MIM of a side's capacitance, tracks its input
+# from the operating point and opens at 100 ns. The error is read one clock period later, just before the
+# first DAC move, so that it holds the switch-off step and the droop at the sampled level. Later the DAC
+# pulls the top plate near vcm, where the switch's leakage stops.
+HOLD_LEVELS_V = (0.0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9)
+HOLD_OPEN_S = 100e-9
+HOLD = """Honsar T-switch held error over the input
+.include {header}
+.include {netlist}
+
+{supplies}
+
+* Sample from a logic bridge: high to track, 150 ps edges
+vsample sample 0 pwl(0 {{vdd}} {open:.6g} {{vdd}} {open_end:.6g} 0)
+
+{levels}
+.control
+tran 1n {stop:.6g} 0 2n
+{measures}
+.endc
+.end
+"""
+HOLD_LEVEL = """* Level {number}: {level} V from 500 ohm
+vinput{number} input_source{number} 0 {level}
+rinput{number} input_source{number} in{number} 500
+xswitch{number} in{number} top{number} vcm{number} sample avdd 0 honsar_tgate
+xdivider{number} vref vcm{number} 0 honsar_vcm
+xplate{number} top{number} 0 cap_cmim w={side:.4f}u l={side:.4f}u
+.nodeset v(top{number})={level} v(xswitch{number}.middle)={level}
+"""
+
+
+def run_deck(folder, name, text):
+    """Run one deck in ngspice's batch mode; return its log. An error of ngspice fails the run."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    printed = log.read_text(errors="replace")
+    if done.returncode or re.search(r"(?im)^\s*error\b|timestep too small|singular matrix", printed):
+        raise MeasurementError(f"the {name} run failed; see {log}")
+    return printed
+
+
+def printed_values(text, names):
+    """{name: value} of 'name = number' lines; a name that is missing fails."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"(?m)^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", text)
+        if not matches:
+            raise MeasurementError(f"the run printed no {name}")
+        found[name] = float(matches[-1])
+    return found
+
+
+def macro_deck(title, inputs, drives, control):
+    netlist = environment("SIGNOFF_NETLIST")
+    return MACRO.format(supplies=SUPPLIES, title=title, header=environment("SIGNOFF_HEADER"), netlist=netlist,
+                        levels=comparator_levels(netlist), root=ROOT, inputs=inputs, drives=drives,
+                        control=control)
+
+
+def static_drives(moving, sample="{vdd}"):
+    """Source lines that hold every DAC input at its reset level, except those given as PWL text."""
+    lines = [f"vsample sample 0 {sample}"]
+    for side in SIDES:
+        for half in HALVES:
+            for bit in reversed(range(BITS)):
+                name = f"{side}{half}{bit}"
+                level = moving.get(name, "0" if half == "a" else "{vdd}")
+                lines.append(f"v{name} {name} 0 {level}")
+    return "\n".join(lines)
+
+
+def pulse_text(first, second, times_s):
+    """PWL text that starts at first and toggles to the other level at each time, with 150 ps edges."""
+    points, level, other = ["0", first], first, second
+    for time in times_s:
+        points += [f"{time:.6g}", level, f"{time + EDGE_S:.6g}", other]
+        level, other = other, level
+    return f"pwl({' '.join(points)})"
+
+
+def dac_step(folder):
+    """Swing ratios of a bit-8 step on the held top plates, from which the top-plate parasitic follows.
+
+    A half of C_half whose bottom plate swings by dVb moves its held top plate by
+    dVt = dVb * C_half / (C_dac + Cp), so Cp = C_half * dVb / dVt - C_dac. The P side's top plate falls
+    and the N side's rises. Returns {(side, half): dVb / dVt} of the two halves that moved.
+    """
+    drives = static_drives({"pa8": pulse_text("0", "{vdd}", [MOVE_S]), "nb8": pulse_text("{vdd}", "0", [MOVE_S])},
+                           sample=f"pwl(0 {{vdd}} {DAC_HOLD_S:.6g} {{vdd}} {DAC_HOLD_S + EDGE_S:.6g} 0)")
+    reads = {"held": MOVE_S - 10e-9, "moved": DAC_STOP_S - 10e-9}
+    measures, names = [], []
+    for label, instant in reads.items():
+        for net in ("top_p", "top_n", "bottom_ap", "bottom_bn"):
+            name = f"{net}_{label}"
+            measures.append(f"meas tran {name} find {net} at={instant:.6g}")
+            measures.append(f'echo "{name} = $&{name}"')
+            names.append(name)
+    text = macro_deck("Honsar DAC bit-8 step on the held top plates", "vinputp input_sourcep 0 0.45\nvinputn input_sourcen 0 0.45",
+                      drives, DAC_CONTROL.format(stop=DAC_STOP_S, measures="\n".join(measures)))
+    found = printed_values(run_deck(folder, "dac_step", text), names)
+
+    def ratio(top, bottom):
+        top_step = found[f"{top}_moved"] - found[f"{top}_held"]
+        bottom_step = found[f"{bottom}_moved"] - found[f"{bottom}_held"]
+        if abs(top_step) < 1e-3 or abs(bottom_step) < 0.1:
+            raise MeasurementError(f"the bit-8 step of {top} is {top_step * 1e3:.3f} mV for {bottom_step:.3f} V "
+                                   "at its bottom plate, too small to read a capacitance from")
+        return bottom_step / top_step
+
+    return {("p", "a"): ratio("top_p", "bottom_ap"), ("n", "b"): ratio("top_n", "bottom_bn")}
+
+
+def parasitic_from_steps(ratios, halves):
+    """{(side, half): Cp} from dac_step's ratios and one side's halves [half][bit]."""
+    total = halves.sum()
+    return {(side, half): ratio * halves[HALVES.index(half), BITS - 1] - total for (side, half), ratio in ratios.items()}
+
+
+def switch_resistance(folder):
+    """(top-plate voltage, on-resistance) of one T-switch, from a DC sweep of its input."""
+    netlist = environment("SIGNOFF_NETLIST")
+    run_deck(folder, "switch_resistance", SWITCH.format(supplies=SUPPLIES, header=environment("SIGNOFF_HEADER"), netlist=netlist))
+    table = read_table(Path(folder) / "switch_resistance.dat", ["top_v", "on_resistance"])
+    order = np.argsort(table["top_v"])
+    voltage, resistance = table["top_v"][order], table["on_resistance"][order]
+    if np.any(resistance <= 0) or np.any(np.diff(voltage) <= 0):
+        raise MeasurementError("the switch sweep gave a resistance at or below zero, or top-plate levels that do not rise")
+    return voltage, resistance
+
+
+def square_side_um(capacitance_f, capacitor):
+    """Side of a square cap_cmim of this capacitance: CJ s^2 + 4 CJSW s = C."""
+    area, perimeter = capacitor["area_f_per_um2"], capacitor["perimeter_f_per_um"]
+    return (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * capacitance_f)) / (2 * area)
+
+
+def switch_hold(folder, capacitance_f, capacitor, period_s):
+    """(levels, held error) of the top plate one period after the switch opens, against its level while tracking."""
+    side = square_side_um(capacitance_f, capacitor)
+    levels = "\n".join(HOLD_LEVEL.format(number=number, level=level, side=side) for number, level in enumerate(HOLD_LEVELS_V))
+    before, after = HOLD_OPEN_S - 5e-9, HOLD_OPEN_S + period_s
+    measures, names = [], []
+    for number in range(len(HOLD_LEVELS_V)):
+        names.append(f"held_error{number}")
+        measures += [f"meas tran tracked{number} find v(top{number}) at={before:.6g}",
+                     f"meas tran held{number} find v(top{number}) at={after:.6g}",
+                     f"let held_error{number} = held{number} - tracked{number}",
+                     f'echo "held_error{number} = $&held_error{number}"']
+    text = HOLD.format(supplies=SUPPLIES, header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"), open=HOLD_OPEN_S,
+                       open_end=HOLD_OPEN_S + EDGE_S, levels=levels, stop=after + 10e-9, measures="\n".join(measures))
+    found = printed_values(run_deck(folder, "switch_hold", text), names)
+    return np.array(HOLD_LEVELS_V), np.array([found[name] for name in names])
+
+
+def tracking_run(folder, amplitude_v, frequency_hz, side_f, capacitor):
+    """Harmonic amplitudes of the top-plate difference while both switches track a sine onto side_f (p, n)."""
+    text = TRACKING.format(supplies=SUPPLIES, header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
+                           half_amplitude=amplitude_v / 2, negative_half_amplitude=-amplitude_v / 2,
+                           frequency=frequency_hz, side_p=square_side_um(side_f[0], capacitor),
+                           side_n=square_side_um(side_f[1], capacitor), stop=TRACKING_START_S + 1 / frequency_hz + 2e-6)
+    run_deck(folder, "tracking", text)
+    table = read_table(Path(folder) / "tracking.dat", ["time", "top_difference"])
+    return harmonic_amplitudes(table["time"], table["top_difference"], frequency_hz, TRACKING_START_S)
+
+
+# Kit capacitor
+# The unit's capacitance is CJ w l + CJSW 2 (w + l) with w and l in um, as the kit's cmim_core has it.
+# Its mismatch, from the mismatch section of the same corner, is a relative sigma divided by sqrt(w l).
+CORNER_LIBRARY = re.compile(r"(?im)^\s*\.lib\s+(\S*cornerCAP\.lib)\s+(\w+)\s*$")
+NUMBER = r"[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?"
+
+
+def library_section(path, section):
+    """Lines of one .LIB section of a kit library file."""
+    text = Path(path).read_text(errors="replace")
+    match = re.search(rf"(?ims)^\s*\.lib\s+{re.escape(section)}\s*$(.*?)^\s*\.endl\b", text)
+    if not match:
+        raise MeasurementError(f"{path} has no section {section}")
+    return match[1]
+
+
+def product(text):
+    """Value of a product of numbers, such as 0.9*1.5E-15."""
+    factors = text.replace(" ", "").split("*")
+    if not factors or not all(re.fullmatch(NUMBER, factor) for factor in factors):
+        raise MeasurementError(f"'{text}' is not a product of numbers")
+    return math.prod(float(factor) for factor in factors)
+
+
+def kit_capacitor(header):
+    """{area_f_per_um2, perimeter_f_per_um, mismatch_um, library}: cap_cmim at the header's corner.
+
+    mismatch_um is the coefficient of the unit's relative mismatch sigma, sigma = mismatch_um / sqrt(w l),
+    read from the kit's mismatch section of the same corner.
+    """
+    match = CORNER_LIBRARY.search(Path(header).read_text(errors="replace"))
+    if not match:
+        raise MeasurementError(f"{header} loads no cornerCAP.lib section")
+    corner_file, section = Path(match[1]), match[2]
+    plain = section.removesuffix("_mismatch").removesuffix("_stat")
+    body = library_section(corner_file, plain)
+    area = re.search(r"(?im)^\s*\.param\s+cap_carea\s*=\s*([0-9.eE*+\- ]+?)\s*$", body)
+    if not area:
+        raise MeasurementError(f"section {plain} of {corner_file} sets no cap_carea")
+
+    mismatch_body = library_section(corner_file, f"{plain}_mismatch")
+    include = re.search(r"(?im)^\s*\.include\s+(\S+)", mismatch_body)
+    if not include:
+        raise MeasurementError(f"section {plain}_mismatch of {corner_file} includes no model file")
+    model_file = corner_file.parent / include[1]
+    model_text = model_file.read_text(errors="replace")
+    core = re.search(rf"(?im)^\s*\.model\s+cmim_core\s+C\s*\(.*\bCJSW\s*=\s*({NUMBER})", model_text)
+    subcircuit = re.search(r"(?ims)^\s*\.subckt\s+cap_cmim\b(.*?)^\s*\.ends\b", model_text)
+    if not core or not subcircuit:
+        raise MeasurementError(f"{model_file} has no cmim_core with CJSW, or no cap_cmim")
+    draw = re.search(rf"agauss\(\s*1\s*,\s*({NUMBER})\s*,", subcircuit[1])
+    if not draw or "/sqrt(l*w*1e12)" not in subcircuit[1].replace(" ", ""):
+        raise MeasurementError(f"cap_cmim in {model_file} has no agauss(1, sigma, ...) scaled by 1/sqrt(l*w*1e12)")
+    return {"area_f_per_um2": product(area[1]), "perimeter_f_per_um": float(core[1]),
+            "mismatch_um": float(draw[1]), "library": f"{model_file.name}, cap_cmim"}
+
+
+# DAC halves in the netlist
+UNIT = re.compile(r"(?i)^x\S*\s+top\s+bottom_([ab])(\d)\s+cap_cmim\s+(.*)$")
+
+
+def dac_halves(netlist, capacitor):
+    """(capacitance of each half [half][bit], units of each half, unit area in um2) of honsar_cdac in the netlist.
+
+    The units must all be of one size, since the mismatch is drawn a unit.
+    """
+    text = Path(netlist).read_text(errors="replace")
+    match = re.search(r"(?ims)^\s*\.subckt\s+honsar_cdac\b.*?\n(.*?)^\s*\.ends\b", text)
+    if not match:
+        raise MeasurementError(f"{netlist} has no subcircuit honsar_cdac")
+    capacitance = np.zeros((len(HALVES), BITS))
+    units = np.zeros((len(HALVES), BITS), dtype=int)
+    areas = set()
+    for line in match[1].splitlines():
+        if "cap_cmim" not in line.lower():
+            continue
+        unit = UNIT.match(line.strip())
+        if not unit:
+            raise MeasurementError(f"a DAC capacitor is not from top to a half's bottom plate: '{line.strip()}'")
+        sizes = dict(re.findall(rf"(?i)\b(w|l|m)\s*=\s*({NUMBER})", unit[3]))
+        sizes = {key.lower(): value for key, value in sizes.items()}
+        if "w" not in sizes or "l" not in sizes:
+            raise MeasurementError(f"a DAC capacitor has no w or l: '{line.strip()}'")
+        width, length = float(sizes["w"]) * 1e6, float(sizes["l"]) * 1e6
+        count = int(float(sizes.get("m", 1)))
+        half, bit = HALVES.index(unit[1].lower()), int(unit[2])
+        if bit >= BITS:
+            raise MeasurementError(f"a DAC capacitor sits on bit {bit}: '{line.strip()}'")
+        capacitance[half, bit] += count * (capacitor["area_f_per_um2"] * width * length
+                                           + capacitor["perimeter_f_per_um"] * 2 * (width + length))
+        units[half, bit] += count
+        areas.add(round(width * length, 6))
+    if np.any(units == 0):
+        raise MeasurementError("a DAC half has no capacitor in the netlist")
+    if len(areas) != 1:
+        raise MeasurementError(f"the DAC's units come in {len(areas)} sizes, not one")
+    return capacitance, units, areas.pop()
+
+
+
+# Comparator figures
+NOISE_CODE = 15
+NOISE_LOWEST_HZ = 1e3
+NOISE_HIGHEST_HZ = 1e9
+
+# Trip staircases without noise
+# A coarse staircase of 0.5 mV about the expected trip and a fine one of 0.1 mV about the coarse trip.
+TRIP_SEARCH = {"half_span_v": 1.5e-3, "coarse_step_v": 0.5e-3, "fine_step_v": 0.1e-3}
+GUESSED_STEP_V = 1e-3
+
+
+def comparator_noise(comparator, folder, log):
+    """Input-referred noise of the comparator, preamplifier and latch in quadrature, an estimate from .noise.
+
+    As in the comparator noise bench: the preamplifier's output noise in reset over its gain, and the
+    StrongARM pair's noise at its evaluation bias, averaged over its integration time and referred
+    through the preamplifier gain. The latch's transient holds two clock edges, the first of which is
+    left out as the start.
+    """
+    from benches.comparator_noise import boxcar_variance, integration_windows, pair_spectrum
+
+    gain = comparator.preamp_gain(NOISE_CODE, NOISE_LOWEST_HZ)
+    preamp = comparator.output_noise_rms(NOISE_CODE, NOISE_LOWEST_HZ, NOISE_HIGHEST_HZ) / gain
+    record = comparator.evaluation_record(NOISE_CODE, evaluations=1.5)
+    windows, gates = integration_windows(record, float(environment("SIGNOFF_VDD")))
+    frequency, density = pair_spectrum(Path(folder), float(np.mean(gates)))
+    latch = math.sqrt(boxcar_variance(frequency, density, float(np.min(windows)))) / gain
+    log(f"comparator noise: preamplifier {preamp * 1e3:.4f} mV, latch {latch * 1e3:.4f} mV over an integration "
+        f"of {np.min(windows) * 1e9:.3f} ns, preamplifier gain {gain:.3f}")
+    return math.hypot(preamp, latch), preamp, latch
+
+
+def comparator_trips(comparator, log):
+    """Trip points at trim codes 15 and 16 without noise; returns (trip at 15, step from 15 to 16)."""
+    from honsar.comparator_bench import find_trip
+
+    at_15 = find_trip(comparator, 15, 0.0, **TRIP_SEARCH)
+    at_16 = find_trip(comparator, 16, at_15 - GUESSED_STEP_V, **TRIP_SEARCH)
+    log(f"comparator trips: {at_15 * 1e3:+.3f} mV at code 15, {at_16 * 1e3:+.3f} mV at code 16")
+    if at_15 <= at_16:
+        raise MeasurementError("the trip does not fall from trim code 15 to 16")
+    return at_15, at_15 - at_16
+
+
+def dac_figures(folder, log):
+    """DAC halves [side][half][bit] and each side's Cp, from the netlist, the kit and the DAC step run.
+
+    Returns (halves_f, parasitic_f, {unit_f, unit_sigma, units, capacitor}).
+    """
+    capacitor = kit_capacitor(environment("SIGNOFF_HEADER"))
+    halves, units, unit_area = dac_halves(environment("SIGNOFF_NETLIST"), capacitor)
+    unit_f = float(np.mean(halves / units))
+    unit_sigma = capacitor["mismatch_um"] / math.sqrt(unit_area)
+    log(f"DAC unit {unit_f * 1e15:.3f} fF of {unit_area:g} um2, mismatch sigma {unit_sigma * 100:.3f}% a unit, "
+        f"the kit's coefficient {capacitor['mismatch_um'] * 100:g}% um from {capacitor['library']}")
+
+    # Mean of a falling and a rising top plate
+    # Cp is mostly the large-signal gate charge of the preamplifier's input pair, so it differs between a
+    # falling and a rising top plate. Each DAC move takes one side down and the other up, so their mean
+    # stands for both sides.
+    found = parasitic_from_steps(dac_step(folder), halves)
+    parasitic = float(np.mean(list(found.values())))
+    log(f"Cp {parasitic * 1e15:.2f} fF, {parasitic / unit_f:.3f} units, the mean of P's falling top plate "
+        f"({found['p', 'a'] / unit_f:.3f}) and N's rising one ({found['n', 'b'] / unit_f:.3f})")
+    return np.stack([halves, halves]), (parasitic, parasitic), {"unit_f": unit_f, "unit_sigma": unit_sigma,
+                                                          "units": np.stack([units, units]), "capacitor": capacitor}
