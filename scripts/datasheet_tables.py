@@ -46,18 +46,22 @@ def rows_of(configuration):
 
 
 def values_of(run, configuration):
-    """{row: {corner: (value, where)}} from a sign-off run's values.csv."""
+    """({row: {corner: (value, where)}}, {row: {corner: [each sample's value]}}) from a sign-off run's values.csv."""
     path = Path(run) / "build" / "signoff" / configuration / "spec" / "values.csv"
     if not path.is_file():
         raise SystemExit(f"datasheet_tables: {path} is missing")
-    values = {}
+    values, samples = {}, {}
     with open(path, newline="") as file:
         for record in csv.DictReader(file):
-            corner = record["where"].split(",")[0].strip()
+            sample = re.fullmatch(r"([a-z_]+) sample \d+", record["where"])
+            corner = sample.group(1) if sample else record["where"].split(",")[0].strip()
             if corner not in CORNERS:
                 raise SystemExit(f"datasheet_tables: {path}: unknown corner in '{record['where']}'")
-            values.setdefault(record["row"], {})[corner] = (record["value"], record["where"])
-    return values
+            if sample:
+                samples.setdefault(record["row"], {}).setdefault(corner, []).append(record["value"])
+            else:
+                values.setdefault(record["row"], {})[corner] = (record["value"], record["where"])
+    return values, samples
 
 
 def limit_text(row):
@@ -77,25 +81,45 @@ def number(text):
     return f"{value:.4g}"
 
 
+def met(row, value):
+    try:
+        value = float(value)
+    except ValueError:
+        return False
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
 def table(run, configuration):
-    values = values_of(run, configuration)
-    lines = ["| Row | What | Limit | Unit | tt | slow_cold | fast_hot | View |", "|---|---|---|---|---|---|---|---|"]
+    values, samples = values_of(run, configuration)
+    lines = ["| Row | What | Limit | Unit | tt | slow_cold | fast_hot | View | Status |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for row in rows_of(configuration):
         name = row["name"]
         bench = row["figure"].split(".")[0]
         view = MODEL_ROWS.get(name) or VIEWS.get(bench)
         if view is None:
             raise SystemExit(f"datasheet_tables: no view is known for bench {bench} of row {name}")
-        found = values.get(name, {})
-        cells = []
+        cells, judged = [], []
         for corner in CORNERS:
-            value, where = found.get(corner, ("", ""))
-            statistic = re.sub(r"^[a-z_]+,\s*", "", where) if "," in where else ""
-            cells.append(f"{number(value)} ({statistic})" if value and statistic else (number(value) if value else "not run"))
+            value, where = values.get(name, {}).get(corner, ("", ""))
+            each = samples.get(name, {}).get(corner, [])
+            if value:
+                statistic = re.sub(r"^[a-z_]+,\s*", "", where) if "," in where else ""
+                cells.append(f"{number(value)} ({statistic})" if statistic else number(value))
+                judged.append(value)
+            elif each:
+                cells.append(" and ".join(map(number, each)) + f" ({len(each)} samples)")
+                judged += each
+            else:
+                cells.append("—")
+        if not judged:
+            raise SystemExit(f"datasheet_tables: the run has no figure of row {name}")
+        status = "reported" if "min" not in row and "max" not in row else (
+            "met" if all(met(row, value) for value in judged) else "missed")
         about = row.get("about", "").replace("|", "/")
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| `{name}`{stretch} | {about} | {limit_text(row)} | {row.get('unit', '')} | "
-                     + " | ".join(cells) + f" | {view} |")
+                     + " | ".join(cells) + f" | {view} | {status} |")
     return "\n".join(lines)
 
 
@@ -106,7 +130,7 @@ def main(argv=None):
     parser.add_argument("--datasheet", default=str(ROOT / "doc" / "datasheet.md"))
     arguments = parser.parse_args(argv)
 
-    sections = [BEGIN, "", f"The figures below come from {arguments.name}.", ""]
+    sections = [BEGIN, "", f"The figures below come from {arguments.name}. A dash marks a corner at which the row does not stand.", ""]
     for configuration in CONFIGURATIONS:
         print(f"datasheet_tables: reading {configuration}", flush=True)
         sections += [f"`signoff/{configuration}.toml`:", "", table(arguments.run, configuration), ""]
