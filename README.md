@@ -50,7 +50,7 @@ The whole converter takes 37.75 uW at 200 kS/s, 17.35 uW of it analog (14.46 uA 
 
 The offset equation, evaluated from single-device Monte Carlo at tt, predicts 0.86 of the comparator Monte Carlo's 1.876 mV as the specification writes it, and 0.93 with the ratio of load to input current in its referral, since each load also carries half the trim DAC's current. Both are within 20%, and the rest lies within the sampling error of a sigma from 40 samples (about 11%) and of the latch's sigma from 20 latches (about 16%).
 
-The stretch row of 0.5 mV after trim is missed in 3 of 40 samples (0.53 to 0.63 mV). In each, the counts at the two codes around the flip were all zeros and all ones, so the procedure could not tell which code is nearer and kept the lower one. `signoff/pending` lists it.
+The stretch row of 0.5 mV after trim is missed in 3 of 40 samples (0.53 to 0.63 mV). In each, the counts at the two codes around the flip were all zeros and all ones, so the procedure could not tell which code is nearer and kept the lower one. A count of 16 decisions tells nothing beyond about 0.3 mV (two noise sigmas at slow_cold), so meeting 0.5 mV in every such case needs a step of at most 0.8 mV there, which with 31 steps is a span below the 12.6 mV that the trim span row asks. `signoff/pending` lists it with this analysis.
 
 The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds two terms in quadrature: the preamplifier and trim DAC, integrated at the preamplifier output in reset and divided by its gain, and the StrongARM input pair, biased at its evaluation operating point read from a transient, integrated over the evaluation time read from the same transient and referred through the preamplifier gain. The StrongARM's cross-coupled pairs are left out, so the latch term is a lower bound. The row is judged on the comparator's schematic with its estimated wire loads, the view that the specification gives, and the bench prints the extracted comparator's estimate beside it (`noise_configured_mv`), which is lower because the drawn preamplifier outputs carry more capacitance.
 
