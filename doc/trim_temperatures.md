@@ -17,6 +17,8 @@ At 85 C three samples missed 1 mV (samples 14 and 16 at code 15 with 1.1 mV, sam
 
 ## What the misses show
 
-The clocked trim step at fast_hot is about 1.6 mV, so a code chosen exactly still leaves up to 0.8 mV. The misses come from a second term. The procedure's own estimate of the residual, from the count at the chosen code, was 0.33 mV for all three failing samples, while the staircase read 1.1 mV to 1.2 mV. On average the staircase reads 0.26 mV more than the count's estimate at fast_hot and 0.16 mV more at tt, and the sample without mismatch shows the same gap at fast_hot (0.33 mV estimated, 0.8 mV read). Decisions with the inputs held and decisions on a rising staircase therefore do not trip at the same input. The cause is not found. A memory of the previous decision in the StrongARM or the SR latch would give this sign, since every decision below the trip on a rising staircase is a 0. It stays listed in `signoff/pending` as `trim_yield_hot`.
+The clocked trim step at fast_hot is about 1.4 mV to 1.6 mV, so a code chosen exactly still leaves up to 0.7 mV to 0.8 mV. In all three failing samples the count at the lower of the two codes around the flip was 0 of 16 and at the upper one 16 of 16 (samples 14 and 16 at codes 15 and 16, sample 35 at codes 14 and 15). Both counts are then equally far from half, the procedure keeps the lower code, and its estimate of the residual is only the bound that a count of none gives, 0.33 mV at 0.18 mV of noise. The staircase read 1.1 mV to 1.2 mV there, so the upper code would have left about 0.2 mV to 0.4 mV. The sample without mismatch is such a case too (0.33 mV estimated, 0.8 mV read).
 
-If you look into it, compare a rising and a falling staircase at the chosen code of sample 35 at fast_hot first; their difference is twice the hysteresis, if that is the cause.
+A count of 16 decisions stays at none or all beyond about two noise sigmas, so whenever the trip at the lower code lies between about 0.33 mV and the step less 0.33 mV, the counts can't tell which code is nearer, and the choice leaves up to the step less 0.33 mV, 1.0 mV to 1.3 mV at fast_hot. The same blind choice explains why the staircase reads more than the estimate on average: the estimate of a saturated count is a bound, and the lower code always leaves a positive residual. An earlier reading of these records took the gap for a difference between held and rising inputs; the counts show no need for one, and no rising against falling staircase has been run. The same ties make the three misses of the 0.5 mV stretch row at slow_cold in CI.
+
+A tie break that is not blind needs counts that still tell something further from the trip, so more decisions at the two codes when both are saturated: with 64 decisions a count stays at none or all only beyond about 2.3 sigmas, which would leave at most about 0.96 mV at fast_hot. It is listed in `signoff/pending` as `trim_yield_hot`, not yet tried.
