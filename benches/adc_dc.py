@@ -10,7 +10,7 @@ import numpy as np  # noqa: E402
 
 from benches.trim import trim_comparator  # noqa: E402
 from honsar import block_runs, conversion, model  # noqa: E402
-from honsar.comparator_bench import Comparator, environment, find_trip, logic_threshold  # noqa: E402
+from honsar.comparator_bench import Comparator, find_trip, logic_threshold  # noqa: E402
 from honsar.converter_bench import mid_code_input, run_held_inputs, stepped_levels  # noqa: E402
 from honsar.waveforms import MeasurementError, read_table  # noqa: E402
 
@@ -40,12 +40,8 @@ def model_codes(folder, levels, instants, trip_v):
     The DAC and the switch get their block runs here, and the comparator's trip comes from the trim's
     session at the code in use.
     """
-    halves, parasitic, dac = block_runs.dac_figures(folder, log)
-    voltage, resistance = block_runs.switch_resistance(folder)
-    hold_levels, held = block_runs.switch_hold(folder, halves[0].sum() + parasitic[0], dac["capacitor"], conversion.PERIOD_S)
-    parameters = model.Parameters(vref_v=float(environment("SIGNOFF_VREF")), halves_f=halves, parasitic_f=parasitic,
-                                  offset_v=trip_v, noise_v=0.0, temperature_k=float(environment("SIGNOFF_TEMP")) + 273.15,
-                                  switch_v=voltage, switch_ohm=resistance, hold_v=hold_levels, hold_error_v=held)
+    figures, _ = block_runs.sampling_figures(folder, log)
+    parameters = model.parameters_from(figures | {"offset_v": trip_v, "noise_v": 0.0})
     positive, negative = (pwl_source(text) for text in stepped_levels(levels))
     return model.convert(parameters, model.sample(parameters, positive, negative, instants))
 

@@ -145,24 +145,35 @@ def pair_spectrum(folder, gate_v):
     return table["frequency"], table["inoise_spectrum"]
 
 
+def noise_terms(comparator, folder, vdd, evaluations=3):
+    """The comparator's input-referred noise terms at the trim code, in V rms, and how they were found.
+
+    The preamplifier's output noise in reset over its gain, and the StrongARM pair's noise at its
+    evaluation bias, averaged over the shortest integration time of the record and referred through
+    the preamplifier gain.
+    """
+    gain = comparator.preamp_gain(CODE, LOWEST_HZ)
+    preamp = comparator.output_noise_rms(CODE, LOWEST_HZ, HIGHEST_HZ) / gain
+    windows, gates = integration_windows(comparator.evaluation_record(CODE, evaluations), vdd)
+    window, gate = float(np.min(windows)), float(np.mean(gates))
+    frequency, density = pair_spectrum(folder, gate)
+    latch_at_pair = math.sqrt(boxcar_variance(frequency, density, window))
+    return {"preamp": preamp, "latch": latch_at_pair / gain, "latch_at_pair": latch_at_pair, "gain": gain,
+            "windows": windows, "window": window, "gate": gate}
+
+
 def measure(comparator, suffix=""):
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
 
     print(f"comparator_noise: preamplifier and trim DAC, .noise from {LOWEST_HZ:g} Hz to {HIGHEST_HZ:g} Hz "
-          f"at trim code {CODE}", flush=True)
-    gain = comparator.preamp_gain(CODE, LOWEST_HZ)
-    preamp = comparator.output_noise_rms(CODE, LOWEST_HZ, HIGHEST_HZ) / gain
+          f"at trim code {CODE}, then the StrongARM integration time and gate voltage from a transient", flush=True)
+    terms = noise_terms(comparator, folder, vdd)
+    window, latch_at_pair, gain = terms["window"], terms["latch_at_pair"], terms["gain"]
+    print(f"comparator_noise: integration {', '.join(f'{w * 1e9:.3f}' for w in terms['windows'])} ns, "
+          f"gate common mode {terms['gate']:.4f} V", flush=True)
 
-    print("comparator_noise: StrongARM integration time and gate voltage from a transient", flush=True)
-    windows, gates = integration_windows(comparator.evaluation_record(CODE), vdd)
-    window, gate = float(np.min(windows)), float(np.mean(gates))
-    print(f"comparator_noise: integration {', '.join(f'{w * 1e9:.3f}' for w in windows)} ns, "
-          f"gate common mode {gate:.4f} V", flush=True)
-
-    frequency, density = pair_spectrum(folder, gate)
-    latch_at_pair = math.sqrt(boxcar_variance(frequency, density, window))
-    latch = latch_at_pair / gain
+    preamp, latch = terms["preamp"], terms["latch"]
     total = math.hypot(preamp, latch)
     print(f"comparator_noise: latch {latch_at_pair * 1e3:.4f} mV at its input, preamplifier gain {gain:.3f}",
           flush=True)

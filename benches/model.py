@@ -12,8 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from honsar import block_runs, model  # noqa: E402
-from honsar.comparator_bench import Comparator, environment  # noqa: E402
-from honsar.conversion import PERIOD_S  # noqa: E402
+from honsar.comparator_bench import Comparator  # noqa: E402
 from honsar.harmonics import harmonics_rms  # noqa: E402
 from honsar.waveforms import MeasurementError  # noqa: E402
 
@@ -46,15 +45,9 @@ def block_parameters(folder):
     log(f"cells simulated: {', '.join(block_runs.CELLS)}; the comparator as the configuration supplies it, "
         "extracted once drawn")
 
-    # DAC halves and top-plate parasitic
-    halves, parasitic, dac = block_runs.dac_figures(folder, log)
-
-    # Switch on-resistance and held error
-    voltage, resistance = block_runs.switch_resistance(folder)
-    log(f"switch on-resistance {resistance.min():.0f} ohm to {resistance.max():.0f} ohm "
-        f"over {voltage[0]:.2f} V to {voltage[-1]:.2f} V")
-    levels, held = block_runs.switch_hold(folder, halves[0].sum() + parasitic[0], dac["capacitor"], PERIOD_S)
-    log("held error " + ", ".join(f"{error * 1e3:+.3f} mV at {level:g} V" for level, error in zip(levels, held)))
+    # DAC halves, top-plate parasitic, switch on-resistance and held error
+    figures, dac = block_runs.sampling_figures(folder, log)
+    halves, parasitic = figures["halves_f"], figures["parasitic_f"]
 
     # Tracking on transistors
     log("tracking run of both switches onto the DAC's capacitance")
@@ -71,9 +64,7 @@ def block_parameters(folder):
     finally:
         comparator.close()
 
-    figures = {"vref_v": float(environment("SIGNOFF_VREF")), "temperature_k": float(environment("SIGNOFF_TEMP")) + 273.15,
-               "halves_f": halves, "parasitic_f": parasitic, "noise_v": noise,
-               "switch_v": voltage, "switch_ohm": resistance, "hold_v": levels, "hold_error_v": held}
+    figures["noise_v"] = noise
     found = dac | {"trip_15_v": trip_15, "trim_step_v": step, "noise_preamp_v": preamp, "noise_latch_v": latch,
                    "tracking_v": tracked}
     return figures, found

@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from honsar import offset_equation as equation  # noqa: E402
 from honsar.comparator_bench import built_netlist, environment  # noqa: E402
-from honsar.ngspice import FATAL, VALUE  # noqa: E402
+from honsar.ngspice import VALUE, run_batch  # noqa: E402
 from honsar.staircase import decisions_at_edges, trip_point  # noqa: E402
 from honsar.waveforms import MeasurementError, read_table  # noqa: E402
 
@@ -180,19 +179,11 @@ def device_size(netlist, instance):
 
 
 def simulate(folder, name, text):
-    """Run one deck in ngspice's batch mode; return its log. Any fatal message fails the bench."""
-    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
-    deck.write_text(text)
+    """Run one deck in ngspice's batch mode, report its CPU time and return its log."""
     before = os.times()
-    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
-                            env=os.environ | {"OMP_NUM_THREADS": "1"}, capture_output=True, text=True)
+    printed = run_batch(folder, name, text)
     after = os.times()
     spent = after.children_user + after.children_system - before.children_user - before.children_system
-    printed = log.read_text(errors="replace") if log.exists() else ""
-    fatal = [line for line in printed.splitlines() if FATAL.match(line.strip())]
-    if result.returncode or fatal:
-        raise MeasurementError(f"ngspice failed on {deck.name} (exit {result.returncode}): "
-                               f"{fatal[0] if fatal else result.stderr.strip()[-200:]}; see {log}")
     print(f"offset_equation: {name} took {spent:.1f} s of CPU", flush=True)
     return printed
 

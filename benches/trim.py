@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from honsar import trim  # noqa: E402
-from honsar.comparator_bench import fine_trip, run_bench  # noqa: E402
+from honsar.comparator_bench import staircase_trip, run_bench  # noqa: E402
 
 DECISIONS = 16
 
@@ -19,7 +19,7 @@ SEARCH = {"step_v": 0.1e-3, "half_span_v": 1e-3}
 
 def residual_trip(comparator, code, estimate_v):
     """Trip point at the chosen code, from a staircase about the procedure's estimate."""
-    found = fine_trip(comparator, code, estimate_v, **SEARCH)
+    found = staircase_trip(comparator, code, estimate_v, **SEARCH)
     print(f"trim: code {code}, residual staircase about {estimate_v * 1e3:+.3f} mV, trip {found * 1e3:+.3f} mV", flush=True)
     return found
 

@@ -2,13 +2,14 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from honsar.comparator_bench import ROOT, comparator_levels, environment
+from honsar.conversion import PERIOD_S
 from honsar.harmonics import harmonic_amplitudes
+from honsar.ngspice import run_batch
 from honsar.waveforms import MeasurementError, read_table
 
 # Cells that the model's block runs simulate
@@ -200,16 +201,7 @@ xplate{number} top{number} 0 cap_cmim w={side:.4f}u l={side:.4f}u
 
 def run_deck(folder, name, text):
     """Run one deck in ngspice's batch mode; return its log. An error of ngspice fails the run."""
-    folder = Path(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    printed = log.read_text(errors="replace")
-    if done.returncode or re.search(r"(?im)^\s*error\b|timestep too small|singular matrix", printed):
-        raise MeasurementError(f"the {name} run failed; see {log}")
-    return printed
+    return run_batch(folder, name, text)
 
 
 def printed_values(text, names):
@@ -435,12 +427,6 @@ def dac_halves(netlist, capacitor):
     return capacitance, units, areas.pop()
 
 
-
-# Comparator figures
-NOISE_CODE = 15
-NOISE_LOWEST_HZ = 1e3
-NOISE_HIGHEST_HZ = 1e9
-
 # Trip staircases without noise
 # A coarse staircase of 0.5 mV about the expected trip and a fine one of 0.1 mV about the coarse trip.
 TRIP_SEARCH = {"half_span_v": 1.5e-3, "coarse_step_v": 0.5e-3, "fine_step_v": 0.1e-3}
@@ -450,21 +436,15 @@ GUESSED_STEP_V = 1e-3
 def comparator_noise(comparator, folder, log):
     """Input-referred noise of the comparator, preamplifier and latch in quadrature, an estimate from .noise.
 
-    As in the comparator noise bench: the preamplifier's output noise in reset over its gain, and the
-    StrongARM pair's noise at its evaluation bias, averaged over its integration time and referred
-    through the preamplifier gain. The latch's transient holds two clock edges, the first of which is
-    left out as the start.
+    The terms are those of the comparator noise bench. The latch's transient holds two clock edges here,
+    the first of which is left out as the start.
     """
-    from benches.comparator_noise import boxcar_variance, integration_windows, pair_spectrum
+    from benches.comparator_noise import noise_terms
 
-    gain = comparator.preamp_gain(NOISE_CODE, NOISE_LOWEST_HZ)
-    preamp = comparator.output_noise_rms(NOISE_CODE, NOISE_LOWEST_HZ, NOISE_HIGHEST_HZ) / gain
-    record = comparator.evaluation_record(NOISE_CODE, evaluations=1.5)
-    windows, gates = integration_windows(record, float(environment("SIGNOFF_VDD")))
-    frequency, density = pair_spectrum(Path(folder), float(np.mean(gates)))
-    latch = math.sqrt(boxcar_variance(frequency, density, float(np.min(windows)))) / gain
+    terms = noise_terms(comparator, Path(folder), float(environment("SIGNOFF_VDD")), evaluations=1.5)
+    preamp, latch = terms["preamp"], terms["latch"]
     log(f"comparator noise: preamplifier {preamp * 1e3:.4f} mV, latch {latch * 1e3:.4f} mV over an integration "
-        f"of {np.min(windows) * 1e9:.3f} ns, preamplifier gain {gain:.3f}")
+        f"of {terms['window'] * 1e9:.3f} ns, preamplifier gain {terms['gain']:.3f}")
     return math.hypot(preamp, latch), preamp, latch
 
 
@@ -502,3 +482,24 @@ def dac_figures(folder, log):
         f"({found['p', 'a'] / unit_f:.3f}) and N's rising one ({found['n', 'b'] / unit_f:.3f})")
     return np.stack([halves, halves]), (parasitic, parasitic), {"unit_f": unit_f, "unit_sigma": unit_sigma,
                                                           "units": np.stack([units, units]), "capacitor": capacitor}
+
+
+def sampling_figures(folder, log):
+    """Model figures of the DAC and the T-switch from their block runs, and the DAC's own figures.
+
+    Returns (figures, dac): figures holds vref_v, temperature_k, halves_f, parasitic_f, switch_v,
+    switch_ohm, hold_v and hold_error_v, as model.Parameters names them.
+    """
+    halves, parasitic, dac = dac_figures(folder, log)
+
+    # Switch on-resistance and held error
+    voltage, resistance = switch_resistance(folder)
+    log(f"switch on-resistance {resistance.min():.0f} ohm to {resistance.max():.0f} ohm "
+        f"over {voltage[0]:.2f} V to {voltage[-1]:.2f} V")
+    levels, held = switch_hold(folder, halves[0].sum() + parasitic[0], dac["capacitor"], PERIOD_S)
+    log("held error " + ", ".join(f"{error * 1e3:+.3f} mV at {level:g} V" for level, error in zip(levels, held)))
+
+    figures = {"vref_v": float(environment("SIGNOFF_VREF")), "temperature_k": float(environment("SIGNOFF_TEMP")) + 273.15,
+               "halves_f": halves, "parasitic_f": parasitic, "switch_v": voltage, "switch_ohm": resistance,
+               "hold_v": levels, "hold_error_v": held}
+    return figures, dac

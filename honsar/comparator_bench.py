@@ -280,7 +280,7 @@ def bracketing_staircase(comparator, code, lowest_v, step_v, levels, name):
     raise MeasurementError(f"no {name} staircase of {SHIFTS} holds the trip at code {code}")
 
 
-def fine_trip(comparator, code, expected_v, step_v, half_span_v, name="fine"):
+def staircase_trip(comparator, code, expected_v, step_v, half_span_v, name="fine"):
     """Trip point at a code from one staircase of half_span_v either side of the expected trip."""
     levels = int(round(2 * half_span_v / step_v)) + 2
     found, decisions = bracketing_staircase(comparator, code, expected_v - half_span_v - step_v, step_v, levels, name)
@@ -293,9 +293,9 @@ def find_trip(comparator, code, expected_v, half_span_v, coarse_step_v, fine_ste
     The fine staircase spans the coarse step either side unless told more. Where the decisions are noisy,
     give it a few noise sigmas either side, so that its ends stay clear of the trip.
     """
-    coarse = fine_trip(comparator, code, expected_v, coarse_step_v, half_span_v, "coarse")
+    coarse = staircase_trip(comparator, code, expected_v, coarse_step_v, half_span_v, "coarse")
     half_span = 0.6 * coarse_step_v if fine_half_span_v is None else fine_half_span_v
-    fine = fine_trip(comparator, code, coarse, fine_step_v, half_span)
+    fine = staircase_trip(comparator, code, coarse, fine_step_v, half_span)
     print(f"comparator: code {code}, coarse {coarse * 1e3:+.3f} mV, fine {fine * 1e3:+.3f} mV", flush=True)
     return fine
 

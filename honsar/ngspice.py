@@ -1,4 +1,4 @@
-"""An ngspice session driven through its pipe mode"""
+"""ngspice in batch mode and as a session driven through its pipe mode"""
 
 import os
 import re
@@ -10,6 +10,22 @@ from honsar.waveforms import MeasurementError
 # Messages after which no figure of the session can be trusted
 FATAL = re.compile(r"(?i)^(error\b|.*timestep too small|.*singular matrix|.*simulation interrupted|.*doanalyses:)")
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)")
+
+
+def run_batch(folder, name, text):
+    """Write a deck, run it in ngspice's batch mode and return its log; a fatal message or exit fails it."""
+    folder = Path(folder)
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                              env=os.environ | {"OMP_NUM_THREADS": "1"})
+    printed = log.read_text(errors="replace")
+    fatal = [line.strip() for line in printed.splitlines() if FATAL.match(line.strip())]
+    if done.returncode or fatal:
+        raise MeasurementError(f"the {name} run failed (exit {done.returncode}"
+                               f"{', ' + fatal[0][:120] if fatal else ''}); see {log}")
+    return printed
 
 
 class SimulationError(MeasurementError):
