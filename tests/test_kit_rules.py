@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "kit_rules"
+CASES = ROOT / "build" / "cases" / "kit_rules"
 SCRIPT = ROOT / "scripts" / "kit_rules.py"
 GENERATOR = ROOT / "scripts" / "make_rule_cases.py"
 
@@ -68,11 +68,20 @@ def run(*arguments):
     return result
 
 
-def test_committed_cases_are_the_generators_output(tmp_path):
+@pytest.fixture(scope="module", autouse=True)
+def cases():
+    # Write the test layouts afresh
+    # They are generated, not committed, so that the project holds no GDS.
+    for path in CASES.glob("*.gds"):
+        path.unlink()
+    subprocess.run([interpreter(), str(GENERATOR), str(CASES)], check=True, capture_output=True)
+
+
+def test_generators_output_is_repeatable(tmp_path):
     subprocess.run([interpreter(), str(GENERATOR), str(tmp_path)], check=True, capture_output=True)
     generated = sorted(path.name for path in tmp_path.glob("*.gds"))
-    committed = sorted(path.name for path in CASES.glob("*.gds"))
-    assert committed == generated
+    cases = sorted(path.name for path in CASES.glob("*.gds"))
+    assert cases == generated
     for name in generated:
         assert (CASES / name).read_bytes() == (tmp_path / name).read_bytes(), name
 
