@@ -9,3 +9,5 @@ ngspice cuts the transient's trtol from 7 to 1 for the whole deck when an XSPICE
 ## Fix
 
 The bridge stays, and the fixture says why. With trtol at 1 the capacitors took as many iterations as the bridge (15073 against 15901), so they gain nothing. The "Reducing trtol to 1" line in a comparator log is expected.
+
+A second try kept the bridge and raised ngspice's trtol for XSPICE decks to 3 (`.option xtrtol=3`). It took about 20% fewer iterations, but the trip points of `trim_codes` at slow_cold moved by up to 0.2 mV against trtol 1 (code 0: 13.25 against 13.05 mV, code 16: -0.43 against -0.52 mV), so it was not used either.
