@@ -18,7 +18,7 @@ The weak-inversion input pair is what sets the comparator apart. The loads' offs
 
 ## Results
 
-The figures below come from the CI run of commit 8d06f47 (`.ci/run` on a clean clone with an empty HOME, 28 minutes 4 seconds on 8 cores, 195.2 CPU-minutes). Both configurations ended in SIGNOFF PASS. The comparator is drawn, and every figure that runs through it comes from its extracted netlist (C only). The T-switches, the DAC, the divider and the clock buffer stay schematic, with estimated wire loads. SNDR and DNL come from the error and noise model, whose parameters come from block runs at the same corner. Each figure names the bench and the corner that gave the worst value. `doc/datasheet.md` has every row at every corner, and the open items are in `signoff/pending`, which CI prints.
+The figures below come from the CI run of commit 8d06f47 (`.ci/run` on a clean clone with an empty HOME, 28 minutes 4 seconds on 8 cores, 195.2 CPU-minutes). Both configurations ended in SIGNOFF PASS. A clean-clone run of commit 03a6566 gave the same figures in 31 minutes 5 seconds and 218.5 CPU-minutes, which is over the 200 CPU-minutes that CI may use, so the run time stays listed in `signoff/pending`. The comparator is drawn, and every figure that runs through it comes from its extracted netlist (C only). The T-switches, the DAC, the divider and the clock buffer stay schematic, with estimated wire loads. SNDR and DNL come from the error and noise model, whose parameters come from block runs at the same corner. Each figure names the bench and the corner that gave the worst value. `doc/datasheet.md` has every row at every corner, and the open items are in `signoff/pending`, which CI prints.
 
 | Figure | Limit | Result | View | Bench and corner |
 |---|---|---|---|---|
