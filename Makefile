@@ -25,7 +25,7 @@ build/netlists/%.spice: xschem/%.sch
 # The comparator's netlist and its four cells lose their estimated wire loads (the cw lines, and lvs_ignore
 # in xschem), since the layout carries its own.
 COMPARATOR_CELLS := honsar_preamp honsar_trimdac honsar_strongarm honsar_srlatch
-lvs-netlist: build/lvs/honsar_comparator.spice
+lvs-netlist: build/lvs/honsar_comparator.spice $(patsubst %,build/lvs/%.spice,$(filter-out honsar_comparator,$(DRAWN_CELLS)))
 
 build/lvs/%.spice: xschem/%.sch
 	@mkdir -p build/lvs $(HOME)/.xschem
@@ -41,24 +41,26 @@ build/lvs/honsar_comparator.spice: spice/honsar_comparator.spice $(COMPARATOR_CE
 	@cat $(COMPARATOR_CELLS:%=build/lvs/%.spice) >>$@
 	@! grep -qi '^c' $@ || (echo "wire load left in $@"; exit 1)
 
-# Draw the comparator
+# Draw every cell that has a layout script
+# Each script writes its GDS into the folder that it runs in.
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/honsar_comparator.gds
+DRAWN_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+layout: $(DRAWN_CELLS:%=build/layout/%.gds)
 
-build/layout/honsar_comparator.gds: layout/honsar_comparator.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	@echo "drawing honsar_comparator"
-	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/honsar_comparator.tcl \
-	    </dev/null >honsar_comparator.log 2>&1 || (cat honsar_comparator.log; exit 1)
+	@echo "drawing $*"
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../layout/$*.tcl \
+	    </dev/null >$*.log 2>&1 || (cat $*.log; exit 1)
 	@test -s $@ || (echo "no GDS in $@"; exit 1)
 
-# Plot the drawn comparator
+# Plot the drawn cells
 # The plot needs a Python with the klayout module.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 .PHONY: layout-plot
-layout-plot: doc/honsar_comparator_layout.png
+layout-plot: $(DRAWN_CELLS:%=doc/%_layout.png)
 
-doc/honsar_comparator_layout.png: build/layout/honsar_comparator.gds scripts/plot_layout.py
+doc/%_layout.png: build/layout/%.gds scripts/plot_layout.py
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py $< $@
 
 # Type out the capacitor DAC
@@ -116,11 +118,14 @@ sine: all
 	signoff sim signoff/honsar.toml adc_run --corner tt
 	$(PYTHON) -m honsar.conversion build/signoff/honsar.sim.adc_run/spec/adc_run/tt/adc_run.dat
 
-# Measure the latch-up and wide-metal rules on the drawn comparator
+# Measure the latch-up and wide-metal rules on every drawn cell
 .PHONY: kit-rules
-kit-rules:
+kit-rules: layout
 	@test -n "$(PYTHON_EXE)" || (echo "PYTHON_EXE, a Python with the klayout module, is not set"; exit 1)
-	$(PYTHON_EXE) scripts/kit_rules.py build/layout/honsar_comparator.gds honsar_comparator
+	@for cell in $(DRAWN_CELLS); do \
+	    echo "kit rules on $$cell"; \
+	    $(PYTHON_EXE) scripts/kit_rules.py build/layout/$$cell.gds $$cell || exit 1; \
+	done
 
 # Run each block's shortest bench at the crossings
 # Outside CI. The table is build/signoff/honsar_crossings/spec/table.md; record it in doc/crossings.md.
