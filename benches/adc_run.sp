@@ -5,8 +5,7 @@ Honsar whole converter, consecutive conversions of a sine at 200 kS/s
 .param amplitude=0.85
 .param frequency=21.875k
 
-.include ../spice/honsar_comparator.spice
-.include ../spice/honsar_adc.spice
+.include macro_cells.inc
 .include adc_source.inc
 .include adc_bridges.inc
 

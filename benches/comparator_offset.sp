@@ -11,7 +11,7 @@ Honsar comparator offset, one input staircase
 .func level(k) {(k<5) ? (-10m+1m*k) : ((k<26) ? (-5m+0.5m*(k-5)) : (5m+1m*(k-25)))}
 .func index(t) {max(0,min(levels-1,floor((t-first_change)/period)+1))}
 
-.include ../spice/honsar_comparator.spice
+.include macro_cells.inc
 .include comparator_fixture.inc
 
 * Staircase about 0.45 V, one level a period

@@ -5,8 +5,7 @@ Honsar DAC step on the held top plates, with the switches and the comparator att
 .param hold_start=1.6u
 .param switch_time=2.0u
 
-.include ../spice/honsar_comparator.spice
-.include ../spice/honsar_adc.spice
+.include macro_cells.inc
 .include adc_source.inc
 
 * Inputs at the common mode

@@ -23,6 +23,7 @@ vsample sample 0 pwl(0 {vdd} 1.7u {vdd} 1.70015u 0)
 itest top 0 0
 
 * Device under test
+.include macro_cells.inc
 xswitch in top vcm sample avdd vss honsar_tgate
 xdivider vref vcm vss honsar_vcm
 xdac top

@@ -7,8 +7,7 @@ Honsar sampling switches tracking a full-scale 10 kHz sine onto the DAC
 .param amplitude=0.9
 .param frequency=10k
 
-.include ../spice/honsar_comparator.spice
-.include ../spice/honsar_adc.spice
+.include macro_cells.inc
 .include adc_source.inc
 
 * Sine, differential about 0.45 V
