@@ -6,7 +6,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from honsar import trim  # noqa: E402
-from honsar.comparator_bench import staircase_trip, run_bench  # noqa: E402
+from honsar.block_runs import comparator_noise  # noqa: E402
+from honsar.comparator_bench import environment, run_bench, staircase_trip  # noqa: E402
 
 DECISIONS = 16
 
@@ -25,9 +26,13 @@ def residual_trip(comparator, code, estimate_v):
 
 
 def trim_comparator(comparator, log=print):
-    """Noise from .noise, then the production search on seeded noisy counts. Returns the trim result."""
-    noise = comparator.noise_rms(15)
-    log(f"trim: input-referred noise {noise * 1e3:.3f} mV rms, from .noise")
+    """Noise estimate, then the production search on seeded noisy counts. Returns the trim result.
+
+    The counts carry the comparator's whole noise estimate, preamplifier and latch in quadrature, the
+    terms of the noise row and of the model.
+    """
+    noise, _, _ = comparator_noise(comparator, Path(environment("SIGNOFF_DIR")), log)
+    log(f"trim: input-referred noise {noise * 1e3:.3f} mV rms, preamplifier and latch")
     comparator.add_noise(noise)
 
     def measure(code, decisions):

@@ -7,13 +7,14 @@ from pathlib import Path
 import numpy as np
 
 from honsar.comparator_bench import ROOT, comparator_levels, environment
+from honsar.comparator_noise import noise_terms
 from honsar.conversion import PERIOD_S
 from honsar.harmonics import harmonic_amplitudes
 from honsar.ngspice import run_batch
 from honsar.waveforms import MeasurementError, read_table
 
 # Cells that the model's block runs simulate
-CELLS = ("honsar_tgate", "honsar_vcm", "honsar_cdac", "honsar_comparator", "honsar_clkbuf")
+CELLS = ("honsar_tgate", "honsar_vcm", "honsar_cdac_half", "honsar_comparator", "honsar_clkbuf")
 
 BITS = 9
 HALVES = ("a", "b")
@@ -34,6 +35,7 @@ MACRO = """{title}
 .include {header}
 .include {netlist}
 {levels}
+.include {root}/spice/honsar_cdac.spice
 .include {root}/spice/honsar_adc.spice
 .param trim_code=15
 
@@ -80,21 +82,101 @@ xadc vinp vinn vref ibias clk trim4 trim3 trim2 trim1 trim0 sample
 .end
 """
 
-# DAC step times
-# The top plates are held at 50 ns, and bit 8 moves at 100 ns as for a positive held difference: P's a half
-# to vss and N's b half to vref. Each level is read 10 ns before the next edge. The bit-8 half settles to
-# 0.25 LSB in 39 ns at slow_cold, a time constant near 6 ns, so 90 ns leaves it within 1e-6 of its step.
+# Bit steps of the DAC
+# The top plates are held at 50 ns. Each bit then moves as in a conversion and back, 100 ns apart, from bit 8
+# down: first P's a half with N's b half (P's top plate falls and N's rises), then P's b half with N's a half.
+# Each level is read 10 ns before the next edge. A driver's time constant is near 6 ns at slow_cold, so
+# 90 ns leaves every step within 1e-6 of its end. Moving each bit back keeps the top plates near their
+# sampled level, where the preamplifier's gate charge sits in a conversion.
 DAC_HOLD_S = 50e-9
 MOVE_S = 100e-9
-DAC_STOP_S = 200e-9
+STEP_SPACING_S = 100e-9
+READ_BEFORE_S = 10e-9
 EDGE_S = 150e-12
+PAIRS = ((("p", "a"), ("n", "b")), (("p", "b"), ("n", "a")))
 
-DAC_CONTROL = """tran 1n {stop:.6g} 0 2n
+DAC_CONTROL = """tran 1n {stop:.6g} 0 10n
 let top_p = v(xadc.topp)
 let top_n = v(xadc.topn)
-let bottom_ap = v(xadc.xdacp.bottom_a8)
-let bottom_bn = v(xadc.xdacn.bottom_b8)
+let reference = v(vref)
 {measures}"""
+
+
+def bit_moves():
+    """[(time, bit, pair)] of every forward move; each is followed STEP_SPACING_S later by its move back."""
+    moves, time = [], MOVE_S
+    for bit in reversed(range(BITS)):
+        for pair in PAIRS:
+            moves.append((time, bit, pair))
+            time += 2 * STEP_SPACING_S
+    return moves
+
+
+def dac_bit_steps(folder):
+    """{(side, half, bit): top-plate step over bottom-plate step} of every half of both sides, on the held top plates.
+
+    A half's bottom plate swings by the reference, down for an a half and up for a b half, since its
+    driver's rails are vref and vss. Ratios are positive.
+    """
+    moves = bit_moves()
+    drives = {}
+    for time, bit, pair in moves:
+        for side, half in pair:
+            start, other = ("0", "{vdd}") if half == "a" else ("{vdd}", "0")
+            drives[f"{side}{half}{bit}"] = pulse_text(start, other, [time, time + STEP_SPACING_S])
+    drives = static_drives(drives, sample=f"pwl(0 {{vdd}} {DAC_HOLD_S:.6g} {{vdd}} {DAC_HOLD_S + EDGE_S:.6g} 0)")
+
+    # Reads before every edge and after the last
+    edges = sorted([time for time, _, _ in moves] + [time + STEP_SPACING_S for time, _, _ in moves])
+    reads = [edge - READ_BEFORE_S for edge in edges] + [edges[-1] + STEP_SPACING_S - READ_BEFORE_S]
+    measures, names = [], []
+    for number, instant in enumerate(reads):
+        for net in ("top_p", "top_n", "reference"):
+            name = f"{net}_{number}"
+            measures.append(f"meas tran {name} find {net} at={instant:.6g}")
+            measures.append(f'echo "{name} = $&{name}"')
+            names.append(name)
+    text = macro_deck("Honsar DAC bit steps on the held top plates", "vinputp input_sourcep 0 0.45\nvinputn input_sourcen 0 0.45",
+                      drives, DAC_CONTROL.format(stop=reads[-1] + 2 * READ_BEFORE_S, measures="\n".join(measures)))
+    found = printed_values(run_deck(folder, "dac_bit_steps", text), names)
+
+    ratios = {}
+    for time, bit, pair in moves:
+        before = edges.index(time)
+        after = before + 1
+        for side, half in pair:
+            top_step = found[f"top_{side}_{after}"] - found[f"top_{side}_{before}"]
+            bottom_step = found[f"reference_{after}"] * (-1 if half == "a" else 1)
+            ratio = top_step / bottom_step
+            if not ratio > 0:
+                raise MeasurementError(f"the top plate of side {side} moved {top_step * 1e3:+.4f} mV for a bottom-plate "
+                                       f"step of {bottom_step:+.4f} V of its {half} half's bit {bit}, not the same way")
+            ratios[side, half, bit] = ratio
+    return ratios
+
+
+def weights_from_steps(ratios, bit_top_f):
+    """(halves [side][half][bit], Cp of each side) from the bit steps, with each side's scale set by its bit 8.
+
+    A half-bit of capacitance C_k moves the held top plate by dVb C_k / C_total, so C_k = r_k C_total. The
+    steps give only ratios: C_total of a side is set so that its two bit-8 halves hold 2 bit_top_f, and
+    Cp = C_total less the halves. The ratios fix every weight and Cp against each other, which is all that
+    the binary search needs; the scale matters only to kT/C and to tracking.
+    """
+    halves = np.zeros((len(SIDES), len(HALVES), BITS))
+    parasitic = []
+    for side_index, side in enumerate(SIDES):
+        top = ratios[side, "a", BITS - 1] + ratios[side, "b", BITS - 1]
+        total = 2 * bit_top_f / top
+        for half_index, half in enumerate(HALVES):
+            for bit in range(BITS):
+                halves[side_index, half_index, bit] = ratios[side, half, bit] * total
+        left = total - halves[side_index].sum()
+        if left < 0:
+            raise MeasurementError(f"the bit steps of side {side} add up to more than its whole top plate")
+        parasitic.append(left)
+    return halves, tuple(parasitic)
+
 
 # R_on sweep
 # 100 nA out of the top plate, as in the switch bench, with the input swept from 0 V to 0.9 V.
@@ -243,44 +325,6 @@ def pulse_text(first, second, times_s):
     return f"pwl({' '.join(points)})"
 
 
-def dac_step(folder):
-    """Swing ratios of a bit-8 step on the held top plates, from which the top-plate parasitic follows.
-
-    A half of C_half whose bottom plate swings by dVb moves its held top plate by
-    dVt = dVb * C_half / (C_dac + Cp), so Cp = C_half * dVb / dVt - C_dac. The P side's top plate falls
-    and the N side's rises. Returns {(side, half): dVb / dVt} of the two halves that moved.
-    """
-    drives = static_drives({"pa8": pulse_text("0", "{vdd}", [MOVE_S]), "nb8": pulse_text("{vdd}", "0", [MOVE_S])},
-                           sample=f"pwl(0 {{vdd}} {DAC_HOLD_S:.6g} {{vdd}} {DAC_HOLD_S + EDGE_S:.6g} 0)")
-    reads = {"held": MOVE_S - 10e-9, "moved": DAC_STOP_S - 10e-9}
-    measures, names = [], []
-    for label, instant in reads.items():
-        for net in ("top_p", "top_n", "bottom_ap", "bottom_bn"):
-            name = f"{net}_{label}"
-            measures.append(f"meas tran {name} find {net} at={instant:.6g}")
-            measures.append(f'echo "{name} = $&{name}"')
-            names.append(name)
-    text = macro_deck("Honsar DAC bit-8 step on the held top plates", "vinputp input_sourcep 0 0.45\nvinputn input_sourcen 0 0.45",
-                      drives, DAC_CONTROL.format(stop=DAC_STOP_S, measures="\n".join(measures)))
-    found = printed_values(run_deck(folder, "dac_step", text), names)
-
-    def ratio(top, bottom):
-        top_step = found[f"{top}_moved"] - found[f"{top}_held"]
-        bottom_step = found[f"{bottom}_moved"] - found[f"{bottom}_held"]
-        if abs(top_step) < 1e-3 or abs(bottom_step) < 0.1:
-            raise MeasurementError(f"the bit-8 step of {top} is {top_step * 1e3:.3f} mV for {bottom_step:.3f} V "
-                                   "at its bottom plate, too small to read a capacitance from")
-        return bottom_step / top_step
-
-    return {("p", "a"): ratio("top_p", "bottom_ap"), ("n", "b"): ratio("top_n", "bottom_bn")}
-
-
-def parasitic_from_steps(ratios, halves):
-    """{(side, half): Cp} from dac_step's ratios and one side's halves [half][bit]."""
-    total = halves.sum()
-    return {(side, half): ratio * halves[HALVES.index(half), BITS - 1] - total for (side, half), ratio in ratios.items()}
-
-
 def switch_resistance(folder):
     """(top-plate voltage, on-resistance) of one T-switch, from a DC sweep of its input."""
     netlist = environment("SIGNOFF_NETLIST")
@@ -385,46 +429,33 @@ def kit_capacitor(header):
             "mismatch_um": float(draw[1]), "library": f"{model_file.name}, cap_cmim"}
 
 
-# DAC halves in the netlist
-UNIT = re.compile(r"(?i)^x\S*\s+top\s+bottom_([ab])(\d)\s+cap_cmim\s+(.*)$")
+# Unit size in the netlist
+# Only the unit's area is read from the netlist, for its mismatch; the weights come from the bit steps.
+UNIT_CELLS = ("honsar_cdac_half",)
 
 
-def dac_halves(netlist, capacitor):
-    """(capacitance of each half [half][bit], units of each half, unit area in um2) of honsar_cdac in the netlist.
-
-    The units must all be of one size, since the mismatch is drawn a unit.
-    """
+def unit_area_um2(netlist):
+    """Area in um2 of the DAC's unit cap_cmim in the netlist, which must hold one size only."""
     text = Path(netlist).read_text(errors="replace")
-    match = re.search(r"(?ims)^\s*\.subckt\s+honsar_cdac\b.*?\n(.*?)^\s*\.ends\b", text)
-    if not match:
-        raise MeasurementError(f"{netlist} has no subcircuit honsar_cdac")
-    capacitance = np.zeros((len(HALVES), BITS))
-    units = np.zeros((len(HALVES), BITS), dtype=int)
+    body = None
+    for cell in UNIT_CELLS:
+        match = re.search(rf"(?ims)^\s*\.subckt\s+{cell}\b.*?\n(.*?)^\s*\.ends\b", text)
+        if match:
+            body = match[1]
+            break
+    if body is None:
+        raise MeasurementError(f"{netlist} has no subcircuit {' or '.join(UNIT_CELLS)}")
     areas = set()
-    for line in match[1].splitlines():
-        if "cap_cmim" not in line.lower():
+    for line in body.splitlines():
+        if not re.search(r"(?i)\bcap_cmim\b", line):
             continue
-        unit = UNIT.match(line.strip())
-        if not unit:
-            raise MeasurementError(f"a DAC capacitor is not from top to a half's bottom plate: '{line.strip()}'")
-        sizes = dict(re.findall(rf"(?i)\b(w|l|m)\s*=\s*({NUMBER})", unit[3]))
-        sizes = {key.lower(): value for key, value in sizes.items()}
+        sizes = {key.lower(): value for key, value in re.findall(rf"(?i)\b(w|l)\s*=\s*({NUMBER})", line)}
         if "w" not in sizes or "l" not in sizes:
             raise MeasurementError(f"a DAC capacitor has no w or l: '{line.strip()}'")
-        width, length = float(sizes["w"]) * 1e6, float(sizes["l"]) * 1e6
-        count = int(float(sizes.get("m", 1)))
-        half, bit = HALVES.index(unit[1].lower()), int(unit[2])
-        if bit >= BITS:
-            raise MeasurementError(f"a DAC capacitor sits on bit {bit}: '{line.strip()}'")
-        capacitance[half, bit] += count * (capacitor["area_f_per_um2"] * width * length
-                                           + capacitor["perimeter_f_per_um"] * 2 * (width + length))
-        units[half, bit] += count
-        areas.add(round(width * length, 6))
-    if np.any(units == 0):
-        raise MeasurementError("a DAC half has no capacitor in the netlist")
+        areas.add(round(float(sizes["w"]) * float(sizes["l"]) * 1e12, 6))
     if len(areas) != 1:
         raise MeasurementError(f"the DAC's units come in {len(areas)} sizes, not one")
-    return capacitance, units, areas.pop()
+    return areas.pop()
 
 
 # Trip staircases without noise
@@ -439,8 +470,6 @@ def comparator_noise(comparator, folder, log):
     The terms are those of the comparator noise bench. The latch's transient holds two clock edges here,
     the first of which is left out as the start.
     """
-    from benches.comparator_noise import noise_terms
-
     terms = noise_terms(comparator, Path(folder), float(environment("SIGNOFF_VDD")), evaluations=1.5)
     preamp, latch = terms["preamp"], terms["latch"]
     log(f"comparator noise: preamplifier {preamp * 1e3:.4f} mV, latch {latch * 1e3:.4f} mV over an integration "
@@ -461,27 +490,26 @@ def comparator_trips(comparator, log):
 
 
 def dac_figures(folder, log):
-    """DAC halves [side][half][bit] and each side's Cp, from the netlist, the kit and the DAC step run.
+    """DAC halves [side][half][bit] and each side's Cp, from the bit steps of the DAC as the configuration supplies it.
 
     Returns (halves_f, parasitic_f, {unit_f, unit_sigma, units, capacitor}).
     """
     capacitor = kit_capacitor(environment("SIGNOFF_HEADER"))
-    halves, units, unit_area = dac_halves(environment("SIGNOFF_NETLIST"), capacitor)
-    unit_f = float(np.mean(halves / units))
-    unit_sigma = capacitor["mismatch_um"] / math.sqrt(unit_area)
-    log(f"DAC unit {unit_f * 1e15:.3f} fF of {unit_area:g} um2, mismatch sigma {unit_sigma * 100:.3f}% a unit, "
+    unit_area = unit_area_um2(environment("SIGNOFF_NETLIST"))
+    side_um = math.sqrt(unit_area)
+    unit_f = capacitor["area_f_per_um2"] * unit_area + capacitor["perimeter_f_per_um"] * 4 * side_um
+    unit_sigma = capacitor["mismatch_um"] / side_um
+    log(f"DAC unit {unit_f * 1e15:.3f} fF of {unit_area:g} um2 by the kit, mismatch sigma {unit_sigma * 100:.3f}% a unit, "
         f"the kit's coefficient {capacitor['mismatch_um'] * 100:g}% um from {capacitor['library']}")
 
-    # Mean of a falling and a rising top plate
-    # Cp is mostly the large-signal gate charge of the preamplifier's input pair, so it differs between a
-    # falling and a rising top plate. Each DAC move takes one side down and the other up, so their mean
-    # stands for both sides.
-    found = parasitic_from_steps(dac_step(folder), halves)
-    parasitic = float(np.mean(list(found.values())))
-    log(f"Cp {parasitic * 1e15:.2f} fF, {parasitic / unit_f:.3f} units, the mean of P's falling top plate "
-        f"({found['p', 'a'] / unit_f:.3f}) and N's rising one ({found['n', 'b'] / unit_f:.3f})")
-    return np.stack([halves, halves]), (parasitic, parasitic), {"unit_f": unit_f, "unit_sigma": unit_sigma,
-                                                          "units": np.stack([units, units]), "capacitor": capacitor}
+    halves, parasitic = weights_from_steps(dac_bit_steps(folder), 2 ** (BITS - 1) * unit_f)
+    for side_index, side in enumerate(SIDES):
+        log(f"side {side}: Cp {parasitic[side_index] / unit_f:.3f} units, bit 8 "
+            f"{halves[side_index, 0, BITS - 1] / unit_f:.3f} and {halves[side_index, 1, BITS - 1] / unit_f:.3f}, bit 0 "
+            f"{halves[side_index, 0, 0] / unit_f:.4f} and {halves[side_index, 1, 0] / unit_f:.4f} units, "
+            "from the bit steps with bit 8 set to 256 kit units")
+    units = np.array([[[2 ** bit for bit in range(BITS)]] * len(HALVES)] * len(SIDES))
+    return halves, parasitic, {"unit_f": unit_f, "unit_sigma": unit_sigma, "units": units, "capacitor": capacitor}
 
 
 def sampling_figures(folder, log):

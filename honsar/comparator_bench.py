@@ -219,15 +219,6 @@ class Comparator:
             raise MeasurementError("ngspice printed no onoise_total")
         return found["onoise_total"]
 
-    def noise_rms(self, code, lowest_hz=1e3, highest_hz=1e9):
-        """Input-referred noise of the preamplifier and trim DAC in reset, from .noise, in V rms.
-
-        The output noise is integrated and divided by the low-frequency gain, since the latch decides
-        on the preamplifier's output. Dividing the spectrum by the gain at each frequency instead would
-        blow up above the preamplifier's bandwidth.
-        """
-        return self.output_noise_rms(code, lowest_hz, highest_hz) / self.preamp_gain(code, lowest_hz)
-
     def preamp_gain(self, code, frequency_hz=1e3):
         """Differential gain from the comparator's input to the preamplifier outputs, from .ac at a trim code."""
         found = self.session.values(f"alterparam trim_code={code}", "reset",

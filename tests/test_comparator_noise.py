@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from benches import comparator_noise
+from honsar import comparator_noise
 from honsar.waveforms import MeasurementError
 
 FREQUENCY = np.logspace(0, 13, 13 * 20 + 1)

@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 from pathlib import Path
 
 import numpy as np
@@ -355,57 +354,74 @@ def test_kit_capacitor_with_a_garbled_mismatch_fails(tmp_path):
         block_runs.kit_capacitor(corner_header(tmp_path, "cap_typ", tmp_path / "cornerCAP.lib"))
 
 
-CAPACITOR = {"area_f_per_um2": 1.5e-15, "perimeter_f_per_um": 40e-18}
-
-
-def dac_netlist(tmp_path, moved=None, extra=""):
-    """honsar_cdac with 2^k units a half, numbered from bit 0 of the a half; moved = (unit, net) rewires one."""
-    lines = [".subckt honsar_cdac top a[8] b[8] vref vss", "Cw0 top vss 10f m=1"]
+def half_netlist(tmp_path, extra=""):
+    """honsar_cdac_half with 2^k units of 5 um square on bit k, and one dummy of the same size."""
+    lines = [".subckt honsar_cdac_half top d[8] d[7] d[6] d[5] d[4] d[3] d[2] d[1] d[0] vref vss"]
     number = 0
-    for half in "ab":
-        for bit in range(9):
-            for _ in range(2 ** bit):
-                number += 1
-                lines.append(f"XC{number} top bottom_{half}{bit} cap_cmim w=5.0e-6 l=5.0e-6 m=1")
-    text = "\n".join(lines) + extra + "\n.ends\n"
-    if moved:
-        text = re.sub(rf"(?m)^XC{moved[0]} top \S+ ", f"XC{moved[0]} top {moved[1]} ", text)
+    for bit in range(9):
+        for _ in range(2 ** bit):
+            number += 1
+            lines.append(f"XC{number} top bottom{bit} cap_cmim w=5.0e-6 l=5.0e-6 m=1")
+    lines.append("XC9000 vss vss cap_cmim w=5e-06 l=5e-06")
     path = tmp_path / "cells.spice"
-    path.write_text(text)
+    path.write_text("\n".join(lines) + extra + "\n.ends\n")
     return path
 
 
-def test_dac_halves_from_the_netlist(tmp_path):
-    capacitance, units, area = block_runs.dac_halves(dac_netlist(tmp_path), CAPACITOR)
-    assert area == pytest.approx(25.0)
-    assert units.tolist() == [[2 ** bit for bit in range(9)]] * 2
-    assert capacitance[0, 8] == pytest.approx(256 * 38.3e-15)
+def test_unit_area_from_the_netlist(tmp_path):
+    assert block_runs.unit_area_um2(half_netlist(tmp_path)) == pytest.approx(25.0)
 
 
-def test_dac_halves_see_a_moved_unit(tmp_path):
-    """XC256 is the first unit of bit 8's a half."""
-    _, units, _ = block_runs.dac_halves(dac_netlist(tmp_path, (256, "bottom_a7")), CAPACITOR)
-    assert units[0, 8] == 255
-    assert units[0, 7] == 129
-
-
-def test_dac_half_without_a_unit_fails(tmp_path):
-    """XC1 is the only unit of bit 0's a half."""
-    with pytest.raises(MeasurementError, match="no capacitor"):
-        block_runs.dac_halves(dac_netlist(tmp_path, (1, "bottom_b8")), CAPACITOR)
-
-
-@pytest.mark.parametrize("extra", ["\nXC9999 top bottom_a1 cap_cmim w=4.0e-6 l=4.0e-6 m=1",
-                                   "\nXC9999 top vss cap_cmim w=5.0e-6 l=5.0e-6 m=1",
-                                   "\nXC9999 top bottom_a1 cap_cmim l=5.0e-6 m=1"])
-def test_dac_halves_of_a_garbled_netlist_fail(tmp_path, extra):
+@pytest.mark.parametrize("extra", ["\nXC9999 top bottom1 cap_cmim w=4.0e-6 l=4.0e-6 m=1",
+                                   "\nXC9999 top bottom1 cap_cmim l=5.0e-6 m=1"])
+def test_unit_area_of_a_garbled_netlist_fails(tmp_path, extra):
     with pytest.raises(MeasurementError):
-        block_runs.dac_halves(dac_netlist(tmp_path, extra=extra), CAPACITOR)
+        block_runs.unit_area_um2(half_netlist(tmp_path, extra))
 
 
-def test_parasitic_from_known_swings():
-    """A swing ratio of 1026 / 256 on a side of 1022 units leaves 4 units of Cp, and 1024 / 256 leaves 2."""
-    halves = np.array([[2 ** bit * UNIT_F for bit in range(9)]] * 2)
-    found = block_runs.parasitic_from_steps({("p", "a"): 1026 / 256, ("n", "b"): 1024 / 256}, halves)
-    assert found["p", "a"] / UNIT_F == pytest.approx(4.0)
-    assert found["n", "b"] / UNIT_F == pytest.approx(2.0)
+def test_unit_area_without_the_half_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt honsar_vcm vref vcm vss\nXC1 vcm vss cap_cmim w=5e-6 l=5e-6\n.ends\n")
+    with pytest.raises(MeasurementError, match="no subcircuit"):
+        block_runs.unit_area_um2(path)
+
+
+def steps_of(units, parasitic_units):
+    """Bit-step ratios of a side whose halves hold these units [half][bit], and Cp in units."""
+    total = sum(sum(half) for half in units) + parasitic_units
+    return {(side, half, bit): units[index][bit] / total
+            for side in ("p", "n") for index, half in enumerate("ab") for bit in range(9)}
+
+
+def test_weights_and_parasitic_from_known_steps():
+    """A binary side of 1022 units and Cp of 2 units comes back as it was, in kit units."""
+    binary = [[2 ** bit for bit in range(9)]] * 2
+    halves, parasitic = block_runs.weights_from_steps(steps_of(binary, 2.0), 256 * UNIT_F)
+    assert halves / UNIT_F == pytest.approx(np.array([binary, binary], dtype=float))
+    assert parasitic[0] / UNIT_F == pytest.approx(2.0)
+    assert parasitic[1] / UNIT_F == pytest.approx(2.0)
+
+
+def test_a_moved_unit_shows_in_the_weights():
+    """One unit of bit 8 wired to bit 7's bus reads as 255 and 129 units."""
+    moved = [[2 ** bit for bit in range(9)], [2 ** bit for bit in range(9)]]
+    moved[0][8], moved[0][7] = 255, 129
+    halves, parasitic = block_runs.weights_from_steps(steps_of(moved, 2.0), 256 * UNIT_F)
+    assert halves[0, 0, 8] / halves[0, 1, 8] == pytest.approx(255 / 256)
+    assert halves[0, 0, 7] / halves[0, 1, 7] == pytest.approx(129 / 128)
+
+
+def test_steps_that_exceed_the_top_plate_fail():
+    ratios = steps_of([[2 ** bit for bit in range(9)]] * 2, 2.0)
+    ratios["p", "a", 0] += 0.1
+    with pytest.raises(MeasurementError, match="more than its whole top plate"):
+        block_runs.weights_from_steps(ratios, 256 * UNIT_F)
+
+
+def test_every_half_bit_moves_once_each_way():
+    moves = block_runs.bit_moves()
+    assert [bit for _, bit, _ in moves] == [bit for bit in reversed(range(9)) for _ in range(2)]
+    times = [time for time, _, _ in moves]
+    assert np.diff(times) == pytest.approx(2 * block_runs.STEP_SPACING_S)
+    moved = {half for _, _, pair in moves for half in pair}
+    assert moved == {(side, half) for side in "pn" for half in "ab"}
