@@ -434,6 +434,21 @@ def kit_capacitor(header):
 UNIT_CELLS = ("honsar_cdac_half",)
 
 
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """Value of a SPICE number with an optional scale suffix, such as 5u or 5.0e-6."""
+    match = re.fullmatch(rf"({NUMBER})([a-z]*)", text.strip().lower())
+    if not match:
+        raise MeasurementError(f"'{text}' is not a SPICE number")
+    suffix = match[2]
+    scale = next((SCALES[key] for key in ("meg", *SCALES) if suffix.startswith(key)), None) if suffix else 1.0
+    if scale is None:
+        raise MeasurementError(f"'{text}' has an unknown scale suffix")
+    return float(match[1]) * scale
+
+
 def unit_area_um2(netlist):
     """Area in um2 of the DAC's unit cap_cmim in the netlist, which must hold one size only."""
     text = Path(netlist).read_text(errors="replace")
@@ -449,13 +464,16 @@ def unit_area_um2(netlist):
     for line in body.splitlines():
         if not re.search(r"(?i)\bcap_cmim\b", line):
             continue
-        sizes = {key.lower(): value for key, value in re.findall(rf"(?i)\b(w|l)\s*=\s*({NUMBER})", line)}
+        sizes = {key.lower(): spice_number(value) for key, value in re.findall(rf"(?i)\b(w|l)\s*=\s*({NUMBER}[a-z]*)", line)}
         if "w" not in sizes or "l" not in sizes:
             raise MeasurementError(f"a DAC capacitor has no w or l: '{line.strip()}'")
-        areas.add(round(float(sizes["w"]) * float(sizes["l"]) * 1e12, 6))
+        areas.add(round(sizes["w"] * sizes["l"] * 1e12, 6))
     if len(areas) != 1:
         raise MeasurementError(f"the DAC's units come in {len(areas)} sizes, not one")
-    return areas.pop()
+    area = areas.pop()
+    if not 1 <= area <= 1e4:
+        raise MeasurementError(f"a DAC unit of {area:g} um2 is no cap_cmim that the kit draws; is a size misread?")
+    return area
 
 
 # Trip staircases without noise

@@ -425,3 +425,17 @@ def test_every_half_bit_moves_once_each_way():
     assert np.diff(times) == pytest.approx(2 * block_runs.STEP_SPACING_S)
     moved = {half for _, _, pair in moves for half in pair}
     assert moved == {(side, half) for side in "pn" for half in "ab"}
+
+
+def test_unit_area_with_scale_suffixes(tmp_path):
+    """Magic writes sizes as 5u; xschem as 5.0e-6."""
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt honsar_cdac_half top d[8] vref vss\nX0 top a_1# cap_cmim l=5u w=5u\n"
+                    "X1 top a_2# cap_cmim l=5.0e-6 w=5.0e-6\n.ends\n")
+    assert block_runs.unit_area_um2(path) == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("text", ["5x", "u5", "five"])
+def test_garbled_spice_numbers_fail(text):
+    with pytest.raises(MeasurementError):
+        block_runs.spice_number(text)
