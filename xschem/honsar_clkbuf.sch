@@ -40,22 +40,10 @@ C {lab_pin.sym} 1280 -200 0 0 {name=l17 lab=clk_bar}
 C {lab_pin.sym} 1320 -230 0 1 {name=l18 lab=avdd}
 C {lab_pin.sym} 1320 -200 0 1 {name=l19 lab=avdd}
 C {lab_pin.sym} 1320 -170 0 1 {name=l20 lab=clk_logic}
-T {Mlogic_pmos: bridge input of a few fF} 1370 -210 0 0 0.2 0.2 {}
+T {Mlogic_pmos: the logic's clock-tree input, about 4 fF} 1370 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 40 0 0 {name=Mlogic_nmos l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 40 0 0 {name=l21 lab=clk_bar}
 C {lab_pin.sym} 1320 10 0 1 {name=l22 lab=clk_logic}
 C {lab_pin.sym} 1320 40 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1320 70 0 1 {name=l24 lab=vss}
-T {Mlogic_nmos: bridge input of a few fF} 1370 30 0 0 0.2 0.2 {}
-C {capa.sym} -300 240 0 0 {name=Cw_clk_bar value=1f m=1}
-C {lab_pin.sym} -300 210 0 1 {name=l25 lab=clk_bar}
-C {lab_pin.sym} -300 270 0 1 {name=l26 lab=vss}
-T {Cw_clk_bar: estimated wire load, 6 um} -270 230 0 0 0.2 0.2 {}
-C {capa.sym} 500 240 0 0 {name=Cw_clk_comp value=3f m=1}
-C {lab_pin.sym} 500 210 0 1 {name=l27 lab=clk_comp}
-C {lab_pin.sym} 500 270 0 1 {name=l28 lab=vss}
-T {Cw_clk_comp: estimated wire load, 20 um to the latch} 530 230 0 0 0.2 0.2 {}
-C {capa.sym} 1300 240 0 0 {name=Cw_clk_logic value=3f m=1}
-C {lab_pin.sym} 1300 210 0 1 {name=l29 lab=clk_logic}
-C {lab_pin.sym} 1300 270 0 1 {name=l30 lab=vss}
-T {Cw_clk_logic: estimated wire load, 20 um to the macro edge} 1330 230 0 0 0.2 0.2 {}
+T {Mlogic_nmos: the logic's clock-tree input, about 4 fF} 1370 30 0 0 0.2 0.2 {}

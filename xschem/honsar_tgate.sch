@@ -8,6 +8,7 @@ T {Sampling T-switch} -640 -560 0 0 0.4 0.4 {}
 T {sample high = track. The inner gate (middle to top) opens first and sets the sampling instant.} -640 -520 0 0 0.2 0.2 {}
 T {While sample is low the middle node sits at vcm, so the open inner gate has almost no drain-source voltage.} -640 -500 0 0 0.2 0.2 {}
 T {Both PMOS wells sit on middle to remove their body effect. In hold a well junction toward the top plate is forward biased by up to 0.45 V, which is in the droop at fast_hot.} -640 -480 0 0 0.2 0.2 {}
+T {ng gives the drawn fingers: the kit model of a single PMOS finger wider than 12u conducts far too little.} -640 -460 0 0 0.2 0.2 {}
 T {drive: small, light gate load} -340 -470 0 0 0.15 0.15 {}
 T {drive: inner PMOS gate} -140 -470 0 0 0.15 0.15 {}
 T {slow on purpose: long channel} 60 -470 0 0 0.15 0.15 {}
@@ -15,19 +16,15 @@ T {delays the outer gate past inner} 60 -455 0 0 0.15 0.15 {}
 T {drive: 45u outer NMOS, vcm PMOS} 260 -470 0 0 0.15 0.15 {}
 T {outer NMOS: L=0.3u for low VT,} -340 -80 0 0 0.15 0.15 {}
 T {45u: flat R_on, charge never reaches top} -340 -65 0 0 0.15 0.15 {}
-T {inner NMOS 4u: low inputs only;} -140 -80 0 0 0.15 0.15 {}
-T {sets the hold leakage at fast_hot} -140 -65 0 0 0.15 0.15 {}
+T {inner NMOS 10u, L=0.2u: halo leaks less} -140 -80 0 0 0.15 0.15 {}
+T {than 0.3u for its R_on; sets fast_hot droop} -140 -65 0 0 0.15 0.15 {}
 T {vcm NMOS: small, only} 60 -80 0 0 0.15 0.15 {}
 T {charges the middle node} 60 -65 0 0 0.15 0.15 {}
 T {outer PMOS: well on middle, no body effect} -340 210 0 0 0.15 0.15 {}
-T {42u: wider adds input junction distortion} -340 225 0 0 0.15 0.15 {}
+T {42u as 7 fingers} -340 225 0 0 0.15 0.15 {}
 T {inner PMOS: well on middle, mid-range R_on;} -140 210 0 0 0.15 0.15 {}
 T {16u against hold error at fast_hot} -140 225 0 0 0.15 0.15 {}
 T {vcm PMOS: small} 60 210 0 0 0.15 0.15 {}
-T {estimated wire load} 270 60 0 0 0.15 0.15 {}
-T {20 um to the DAC} 270 75 0 0 0.15 0.15 {}
-T {estimated wire load} 420 60 0 0 0.15 0.15 {}
-T {12 um between gates} 420 75 0 0 0.15 0.15 {}
 C {iopin.sym} -600 -400 0 0 {name=p1 lab=in}
 C {iopin.sym} -600 -360 0 0 {name=p2 lab=top}
 C {iopin.sym} -600 -320 0 0 {name=p3 lab=vcm}
@@ -64,7 +61,7 @@ C {lab_pin.sym} 80 -300 0 0 {name=l21 lab=sample_early}
 C {lab_pin.sym} 120 -330 0 1 {name=l22 lab=sample_bar_late}
 C {lab_pin.sym} 120 -300 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 120 -270 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M7 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=M7 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -400 0 0 {name=l25 lab=sample_bar_late}
 C {lab_pin.sym} 320 -430 0 1 {name=l26 lab=avdd}
 C {lab_pin.sym} 320 -400 0 1 {name=l27 lab=avdd}
@@ -74,22 +71,22 @@ C {lab_pin.sym} 280 -300 0 0 {name=l29 lab=sample_bar_late}
 C {lab_pin.sym} 320 -330 0 1 {name=l30 lab=sample_late}
 C {lab_pin.sym} 320 -300 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 320 -270 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=M9 l=0.3u w=45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=M9 l=0.3u w=45u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -320 0 0 0 {name=l33 lab=sample_late}
 C {lab_pin.sym} -280 -30 0 1 {name=l34 lab=in}
 C {lab_pin.sym} -280 0 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} -280 30 0 1 {name=l36 lab=middle}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 150 0 0 {name=M10 l=0.3u w=42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 150 0 0 {name=M10 l=0.3u w=42u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -320 150 0 0 {name=l37 lab=sample_bar_late}
 C {lab_pin.sym} -280 120 0 1 {name=l38 lab=in}
 C {lab_pin.sym} -280 150 0 1 {name=l39 lab=middle}
 C {lab_pin.sym} -280 180 0 1 {name=l40 lab=middle}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 0 0 0 {name=M11 l=0.3u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 0 0 0 {name=M11 l=0.2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -120 0 0 0 {name=l41 lab=sample_early}
 C {lab_pin.sym} -80 -30 0 1 {name=l42 lab=middle}
 C {lab_pin.sym} -80 0 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} -80 30 0 1 {name=l44 lab=top}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 150 0 0 {name=M12 l=0.3u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 150 0 0 {name=M12 l=0.3u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 150 0 0 {name=l45 lab=sample_bar_early}
 C {lab_pin.sym} -80 120 0 1 {name=l46 lab=middle}
 C {lab_pin.sym} -80 150 0 1 {name=l47 lab=middle}
@@ -104,9 +101,3 @@ C {lab_pin.sym} 80 150 0 0 {name=l53 lab=sample_late}
 C {lab_pin.sym} 120 120 0 1 {name=l54 lab=middle}
 C {lab_pin.sym} 120 150 0 1 {name=l55 lab=avdd}
 C {lab_pin.sym} 120 180 0 1 {name=l56 lab=vcm}
-C {capa.sym} 300 0 0 0 {name=Cw1 value=3f m=1}
-C {lab_pin.sym} 300 -30 0 1 {name=l57 lab=top}
-C {lab_pin.sym} 300 30 0 1 {name=l58 lab=vss}
-C {capa.sym} 450 0 0 0 {name=Cw2 value=2f m=1}
-C {lab_pin.sym} 450 -30 0 1 {name=l59 lab=middle}
-C {lab_pin.sym} 450 30 0 1 {name=l60 lab=vss}
