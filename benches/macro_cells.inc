@@ -8,5 +8,6 @@
 .include ../build/netlists/honsar_clkbuf.spice
 .include ../build/netlists/honsar_tgate.spice
 .include ../build/netlists/honsar_vcm.spice
-.include ../build/netlists/honsar_cdac.spice
+.include ../build/netlists/honsar_cdac_half.spice
+.include ../spice/honsar_cdac.spice
 .include ../spice/honsar_adc.spice
