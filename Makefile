@@ -1,14 +1,17 @@
 # Honsar build
 
+SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEM_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAF_CELLS := honsar_tgate honsar_vcm honsar_cdac honsar_preamp honsar_trimdac \
+LEAF_CELLS := honsar_tgate honsar_vcm honsar_cdac_half honsar_preamp honsar_trimdac \
               honsar_strongarm honsar_srlatch honsar_clkbuf
 NETLISTS := $(LEAF_CELLS:%=build/netlists/%.spice)
+# Every cell that has a layout script is drawn
+DRAWN_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
 .PHONY: all netlists lvs-netlist layout rtl test pytest signoff sine quick clean crossings trim-temperatures
 
-all: netlists lvs-netlist layout rtl
+all: netlists lvs-netlist layout rtl build/extracted_own/honsar_cdac_half.spice
 
 netlists: $(NETLISTS)
 
@@ -44,7 +47,6 @@ build/lvs/honsar_comparator.spice: spice/honsar_comparator.spice $(COMPARATOR_CE
 # Draw every cell that has a layout script
 # Each script writes its GDS into the folder that it runs in.
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 layout: $(DRAWN_CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
@@ -63,8 +65,8 @@ layout-plot: $(DRAWN_CELLS:%=doc/%_layout.png)
 doc/%_layout.png: build/layout/%.gds scripts/plot_layout.py
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py $< $@
 
-# Type out the capacitor DAC
-xschem/honsar_cdac.sch: scripts/make_cdac.py scripts/xschem_sheet.py
+# Type out the capacitor DAC half
+xschem/honsar_cdac_half.sch: scripts/make_cdac.py scripts/xschem_sheet.py
 	$(PYTHON) scripts/make_cdac.py $@
 
 # Type out the trim DAC
@@ -97,12 +99,18 @@ flow:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Sign off the converter and the drawn comparator
-# The project's own measurement of LU.b and the wide-metal spacing runs on the comparator's GDS as well.
+# Sign off the converter and each drawn cell, side by side
+# The configurations are independent, so they run at once and fill each other's idle cores. Each line of a
+# run's output carries its configuration's name; every run goes on to its verdict, and any failure fails.
+CONFIGURATIONS := honsar honsar_comparator honsar_cdac_half honsar_tgate honsar_vcm honsar_clkbuf
+.PHONY: $(CONFIGURATIONS:%=signoff-%)
 signoff: all
 	$(MAKE) kit-rules
-	signoff run signoff/honsar_comparator.toml
-	signoff run signoff/honsar.toml
+	$(MAKE) -k -j$(words $(CONFIGURATIONS)) $(CONFIGURATIONS:%=signoff-%)
+
+$(CONFIGURATIONS:%=signoff-%): signoff-%:
+	@echo "signoff: starting $*"
+	@set -o pipefail; signoff run signoff/$*.toml 2>&1 | stdbuf -oL sed 's/^/[$*] /'
 
 test: all pytest signoff
 
@@ -133,7 +141,37 @@ crossings: all
 	signoff run crossings/honsar_crossings.toml
 
 # Trim 40 mismatch samples at 27 C and 85 C
-# Outside CI, about 30 minutes on 8 cores; record the result in doc/trim_temperatures.md.
+# Outside CI, about 100 CPU-minutes; JOBS=N keeps it to N cores. Record the result in doc/trim_temperatures.md.
 trim-temperatures: all
-	signoff sim signoff/honsar.toml trim --corner tt,fast_hot --samples 40 --out build/trim_temperatures
+	signoff sim signoff/honsar.toml trim --corner tt,fast_hot --samples 40 $(if $(JOBS),-j $(JOBS)) --out build/trim_temperatures
 
+
+# Convert 64 consecutive conversions of a sine at every corner
+# Outside CI, two corners at a time; record the codes and SNDR in doc/long_record.md. The run's configuration,
+# written here, is the converter's with the long-record deck added, so the deck runs on the converter's cells.
+.PHONY: long-record
+LONG_RECORD := build/long_record
+LONG_RECORD_SNDR := from sys import argv; from honsar.conversion import DATA_BITS, conversions; \
+    from honsar.model import sndr_db; from honsar.waveforms import read_table; \
+    columns = ["time", "input_difference", "v(sample)", "v(eoc)"] + [f"v(d{bit})" for bit in range(DATA_BITS)]; \
+    codes = conversions(read_table(argv[1], columns), 0.6)[1]; \
+    print(f"sndr_db = {sndr_db(codes, 7):.2f} over {len(codes)} conversions, 7 cycles")
+long-record: all
+	@mkdir -p $(LONG_RECORD)
+	@printf 'include = "signoff/honsar.toml"\n\n[[bench]]\nname = "long_record"\ndeck = "benches/long_record.sp"\nminutes = 90\n' \
+	    >$(LONG_RECORD)/long_record.toml
+	signoff sim $(LONG_RECORD)/long_record.toml long_record --corner tt,slow_cold,fast_hot -j 2 --out $(LONG_RECORD)/run
+	@for corner in tt slow_cold fast_hot; do \
+	    table=$(LONG_RECORD)/run/spec/long_record/$$corner/long_record.dat; \
+	    echo "long record at $$corner"; \
+	    $(PYTHON) -m honsar.conversion $$table || exit 1; \
+	    $(PYTHON) -c '$(LONG_RECORD_SNDR)' $$table || exit 1; \
+	done
+
+# Own extraction of the DAC half
+# Magic gives TopMetal1 over a MIM a capacitance to the substrate that the chip does not have; the script
+# takes that share out of top's capacitance to vss and keeps the rest of Magic's netlist.
+build/extracted_own/honsar_cdac_half.spice: build/layout/honsar_cdac_half.gds scripts/extract_cdac_half.py
+	@test -n "$(KLAYOUT_PYTHON)" || (echo "PYTHON_EXE, a Python with the klayout module, is not set"; exit 1)
+	@mkdir -p build/extracted_own
+	$(KLAYOUT_PYTHON) scripts/extract_cdac_half.py $< $@

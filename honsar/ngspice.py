@@ -11,6 +11,23 @@ from honsar.waveforms import MeasurementError
 FATAL = re.compile(r"(?i)^(error\b|.*timestep too small|.*singular matrix|.*simulation interrupted|.*doanalyses:)")
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)")
 
+# A singular matrix at the operating point that ngspice's gmin or source stepping then solves is no failure.
+SINGULAR = re.compile(r"(?i)singular matrix")
+STEPPING_DONE = re.compile(r"(?i)(gmin|source) stepping completed")
+
+
+def fatal_lines(lines):
+    """The fatal messages among printed lines, less singular matrices that a later stepping solved."""
+    lines = [line.strip() for line in lines]
+    fatal = []
+    for number, line in enumerate(lines):
+        if not FATAL.match(line):
+            continue
+        if SINGULAR.search(line) and any(STEPPING_DONE.search(later) for later in lines[number + 1:number + 8]):
+            continue
+        fatal.append(line)
+    return fatal
+
 
 def run_batch(folder, name, text):
     """Write a deck, run it in ngspice's batch mode and return its log; a fatal message or exit fails it."""
@@ -21,7 +38,7 @@ def run_batch(folder, name, text):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
                               env=os.environ | {"OMP_NUM_THREADS": "1"})
     printed = log.read_text(errors="replace")
-    fatal = [line.strip() for line in printed.splitlines() if FATAL.match(line.strip())]
+    fatal = fatal_lines(printed.splitlines())
     if done.returncode or fatal:
         raise MeasurementError(f"the {name} run failed (exit {done.returncode}"
                                f"{', ' + fatal[0][:120] if fatal else ''}); see {log}")

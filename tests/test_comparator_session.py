@@ -56,3 +56,14 @@ def test_repeat_that_fails_too_fails_the_bench(tmp_path):
     found = comparator(tmp_path, 2)
     with pytest.raises(MeasurementError, match="Timestep too small"):
         found.run(1, trim_code=15)
+
+
+def test_a_singular_matrix_that_gmin_stepping_solves_is_no_failure():
+    from honsar.ngspice import fatal_lines
+    solved = ["Warning: singular matrix:  check node xadc.xvcm.net_5", "", "Note: Starting dynamic gmin stepping",
+              "Note: Dynamic gmin stepping completed"]
+    assert fatal_lines(solved) == []
+    unsolved = ["Warning: singular matrix:  check node xadc.xvcm.net_5", "Warning: Dynamic gmin stepping failed",
+                "Note: Starting source stepping", "Warning: source stepping failed"]
+    assert fatal_lines(unsolved) == ["Warning: singular matrix:  check node xadc.xvcm.net_5"]
+    assert fatal_lines(["doAnalyses: TRAN:  Timestep too small"]) == ["doAnalyses: TRAN:  Timestep too small"]
