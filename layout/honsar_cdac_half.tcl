@@ -352,8 +352,8 @@ proc tie {x y direction} {
 
 # Ring dummy
 # The unit's Metal5 and MIM, so that the edge units see the inner ones' surroundings in those layers, but
-# TopMetal1 only over one MIM contact on the far side. A whole plate, 2.4 um from the edge units' plates and
-# 1.64 um from their arms, coupled 0.29 fF a dummy to the top plate; the patch lies 4.9 um from the arms.
+# TopMetal1 only over one MIM contact on the far side, 4.9 um from the nearest arm. Whole plates, 2.4 um from
+# the edge units' plates and 1.64 um from their arms, added 11.8 fF from top to vss.
 proc ring_dummy {x y direction} {
     global half
     set bottom [expr {$half + 0.6}]                         ;# MIM.c

@@ -8,10 +8,10 @@ The script flattens the GDS and extracts two copies at once:
 
 | Copy | What it holds | `top` to `vss`, 5 um unit |
 |---|---|---|
-| drawn | the half as drawn | 85.44 fF |
-| MIMs as Metal5 | the same, with the MIM and its vias taken away, so that each MIM area reads as the Metal5 bottom plate under it | 74.81 fF |
+| drawn | the half as drawn | 72.15 fF |
+| MIMs as Metal5 | the same, with the MIM and its vias taken away, so that each MIM area reads as the Metal5 bottom plate under it | 63.03 fF |
 
-The difference, 10.63 fF a half (12.4% of the capacitor), is the share: on the chip the MIM's electrodes shield TopMetal1 from the substrate at least as well as plain Metal5 does. The script fails if either extraction fails, if it finds no capacitor from `top` to `vss` or two of them, or if the share is negative or above the capacitor. It takes under a second.
+The difference, 9.12 fF a half (12.6% of the capacitor; 10.63 fF while the ring dummies had whole plates), is the share: on the chip the MIM's electrodes shield TopMetal1 from the substrate at least as well as plain Metal5 does. The script fails if either extraction fails, if it finds no capacitor from `top` to `vss` or two of them, or if the share is negative or above the capacitor. It takes under a second.
 
 ## What the share is not
 
@@ -27,7 +27,7 @@ So Metal5 takes little more than the MIM does, and most of the 85.4 fF stays on 
 
 | Part of `top` to `vss`, 5 um unit | fF | Measured by |
 |---|---|---|
-| Coupling of the top plate to the dummies' top plates, which are on vss | 28.8 | a copy with the dummies' TopVia1 ties taken away |
+| Coupling of the top plate to the ring dummies' top plates, which are on vss | 28.8 | a copy with the dummies' TopVia1 ties taken away (drawn before the dummies lost their plates; taking the plates away cut 11.8 fF) |
 | Share over the MIMs, taken out | 10.6 | the copy with MIMs as Metal5 |
 | TopMetal1 fringe to the substrate that Metal5 does not take either | about 46 | the rest |
 
@@ -47,4 +47,4 @@ Cp and gain error from `signoff sim signoff/honsar.toml dac_step --corner CORNER
 
 The limit is ±0.05%, that is Cp within 1.49 to 2.51 units. The top plate's capacitance to vss grows about as the unit's side (74.8 fF at 5 um, 204.5 fF at 12.5 um after the share), while Cu grows as its square, so Cp in units falls only slowly and Cp = 2·Cu needs a unit above 12.5 um. Even with no capacitance from `top` to `vss` in the halves, the switches, the comparator, the top wire and the half's own coupling to its driver nets make 2.85 units at 5 um, above the 2.51 that the rows allow. At 12.5 um `tracking_harmonics` reads 2.28 mV at slow_cold against 0.3 mV (build/work_cdac2/big/run_tracking_slow_cold); at 5 um it reads 0.376 mV already (build/work_cdac2/run5_tracking_slow_cold). The unit stays 5 um, and `dac_gain_error_low` fails at every corner.
 
-If you take this further, cut Cp where it is real before you grow the unit: the switches, the comparator, and the top plate's coupling to the ring dummies. Read the share again with `make build/extracted_own/honsar_cdac_half.spice` after any change to the array.
+The ring dummies now carry TopMetal1 only over one MIM contact, which took `top` to `vss` from 74.8 fF to 63.0 fF a half (note "Extracted Cp of the DAC half holds a share that the layout does not have"). If you take this further, cut Cp where it is real before you grow the unit: the switches and the comparator. Read the share again with `make build/extracted_own/honsar_cdac_half.spice` after any change to the array.
