@@ -160,13 +160,17 @@ long-record: all
 	@mkdir -p $(LONG_RECORD)
 	@printf 'include = "signoff/honsar.toml"\n\n[[bench]]\nname = "long_record"\ndeck = "benches/long_record.sp"\nminutes = 90\n' \
 	    >$(LONG_RECORD)/long_record.toml
-	signoff sim $(LONG_RECORD)/long_record.toml long_record --corner tt,slow_cold,fast_hot -j 2 --out $(LONG_RECORD)/run
-	@for corner in tt slow_cold fast_hot; do \
+	@status=0; \
+	signoff sim $(LONG_RECORD)/long_record.toml long_record --corner tt,slow_cold,fast_hot -j 2 --out $(LONG_RECORD)/run \
+	    || status=1; \
+	for corner in tt slow_cold fast_hot; do \
 	    table=$(LONG_RECORD)/run/spec/long_record/$$corner/long_record.dat; \
 	    echo "long record at $$corner"; \
-	    $(PYTHON) -m honsar.conversion $$table || exit 1; \
-	    $(PYTHON) -c '$(LONG_RECORD_SNDR)' $$table || exit 1; \
-	done
+	    if [ ! -f $$table ]; then echo "no table at $$corner"; status=1; continue; fi; \
+	    $(PYTHON) -m honsar.conversion $$table || status=1; \
+	    $(PYTHON) -c '$(LONG_RECORD_SNDR)' $$table || status=1; \
+	done; \
+	exit $$status
 
 # Own extraction of the DAC half
 # Magic gives TopMetal1 over a MIM a capacitance to the substrate that the chip does not have; the script

@@ -11,7 +11,8 @@ Honsar whole converter, consecutive conversions of a sine at 200 kS/s
 
 * Tolerance
 * With the extracted comparator, reltol 1e-3 and steps of up to 10 ns gave the same eight codes of the held
-* inputs at tt as reltol 1e-4 and 2 ns steps, in a third of the time.
+* inputs at tt as reltol 1e-4 and 2 ns steps, in a third of the time. A stopped analysis is repeated once at
+* the latter.
 .option reltol=1e-3
 
 * Sine, differential about 0.45 V
@@ -24,7 +25,22 @@ let period = 312.5e-9
 let conversions = 8
 let start = 4 * period
 let stop = start + 16 * period * conversions + 2 * period
+let short = stop - 1e-12
 tran 2n $&stop 0 10n
+
+* Repeat a stopped analysis once
+* The table and the figures come only from an analysis that reached the stop time.
+let reached = time[length(time) - 1]
+if reached lt short
+  echo "adc_run: the analysis at reltol 1e-3 stopped at $&reached s; repeating it at reltol 1e-4 with steps of at most 2 ns"
+  option reltol=1e-4
+  tran 2n $&stop 0 2n
+  let reached = time[length(time) - 1]
+end
+if reached lt short
+  echo "adc_run: the analysis stopped again, at $&reached s; no table is written"
+  quit 1
+end
 
 * Codes and currents
 set wr_singlescale

@@ -1,9 +1,10 @@
 """Whole-converter runs for the command benches"""
 
+import re
 import subprocess
 from pathlib import Path
 
-from honsar.comparator_bench import ROOT, comparator_levels, environment
+from honsar.comparator_bench import LARGEST_STEP_S, RELTOL, ROOT, STRICT_RELTOL, comparator_levels, environment
 from honsar.conversion import LSB_V, PERIOD_S
 from honsar.waveforms import MeasurementError
 
@@ -13,12 +14,16 @@ FIRST_TRACK_S = 10e-9 + 3.5 * PERIOD_S
 
 # Tolerance and steps
 # Against reltol 1e-4 and 2 ns steps, the eight codes at tt (extracted comparator) came out the same with
-# reltol 1e-3 and steps of up to 10 ns, in a third of the time.
+# reltol 1e-3 and steps of up to 10 ns, in a third of the time. A stopped analysis is repeated once at the
+# strict setting.
+STRICT_LARGEST_STEP_S = 2e-9
+
 DECK = """Honsar whole converter, eight held inputs
 .include {header}
-.option reltol=1e-3
+.option reltol={reltol:g}
 .include {netlist}
 {levels}
+.include {root}/spice/honsar_cdac.spice
 .include {root}/spice/honsar_adc.spice
 .param period={period}
 .param trim_code={code}
@@ -30,7 +35,7 @@ vinputp input_sourcep 0 pwl({positive})
 vinputn input_sourcen 0 pwl({negative})
 
 .control
-tran 2n {stop:.6g} 0 10n
+tran 2n {stop:.6g} 0 {largest_step:g}
 set wr_singlescale
 set wr_vecnames
 let input_difference = v(input_sourcep) - v(input_sourcen)
@@ -38,6 +43,10 @@ wrdata held.dat input_difference v(sample) v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) 
 .endc
 .end
 """
+
+
+# Signs of a failed run in ngspice's log
+FAILURE = re.compile(r"Error|mismatched|Timestep too small|simulation\(s\) aborted")
 
 
 def mid_code_input(code):
@@ -69,13 +78,33 @@ def run_held_inputs(folder, levels_v, code):
     bridges = (ROOT / "benches" / "adc_bridges.inc").read_text().replace("$ROOT/build/rtl/honsar_sar_cosim.vvp", "./honsar_sar_cosim.vvp")
     positive, negative = stepped_levels(levels_v)
     stop = FIRST_TRACK_S + 16 * PERIOD_S * len(levels_v) + PERIOD_S
-    deck = folder / "held.sp"
     netlist = environment("SIGNOFF_NETLIST")
-    deck.write_text(DECK.format(header=environment("SIGNOFF_HEADER"), netlist=netlist, levels=comparator_levels(netlist),
-                                root=ROOT, period=PERIOD_S, code=code, bridges=bridges, positive=positive, negative=negative, stop=stop))
-    with open(folder / "held.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "held.log").read_text(errors="replace")
-    if done.returncode or "Error" in text or "mismatched" in text:
-        raise MeasurementError(f"the converter run failed; see {folder / 'held.log'}")
+    settings = dict(header=environment("SIGNOFF_HEADER"), netlist=netlist, levels=comparator_levels(netlist), root=ROOT,
+                    period=PERIOD_S, code=code, bridges=bridges, positive=positive, negative=negative, stop=stop)
+
+    # Convert, and repeat a stopped analysis once at the strict setting
+    # The first log is kept beside the second, and the table is written only by an analysis that finished.
+    failure = run_deck(folder, "held", DECK.format(reltol=RELTOL, largest_step=LARGEST_STEP_S, **settings))
+    if failure:
+        print(f"converter: the held-input run at reltol {RELTOL:g} failed ({failure}); repeated at reltol "
+              f"{STRICT_RELTOL:g} with steps of at most {STRICT_LARGEST_STEP_S * 1e9:g} ns", flush=True)
+        (folder / "held.log").replace(folder / "held_first.log")
+        failure = run_deck(folder, "held", DECK.format(reltol=STRICT_RELTOL, largest_step=STRICT_LARGEST_STEP_S, **settings))
+        if failure:
+            raise MeasurementError(f"the converter run failed twice ({failure}); see {folder / 'held_first.log'} "
+                                   f"and {folder / 'held.log'}")
     return folder / "held.dat"
+
+
+def run_deck(folder, name, text):
+    """Run a deck in batch mode; None when it finished cleanly, else the first sign of failure."""
+    deck, log, table = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.dat"
+    deck.write_text(text)
+    table.unlink(missing_ok=True)
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    printed = log.read_text(errors="replace")
+    failed = [line.strip() for line in printed.splitlines() if FAILURE.search(line)]
+    if done.returncode or failed or not table.is_file():
+        return failed[0][:120] if failed else f"exit {done.returncode}" if done.returncode else "no table"
+    return None
