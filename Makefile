@@ -108,9 +108,10 @@ signoff: all
 	$(MAKE) kit-rules
 	$(MAKE) -k -j$(words $(CONFIGURATIONS)) $(CONFIGURATIONS:%=signoff-%)
 
+# The runs get no make flags: a tool that runs make of its own, such as the logic's flow, must not inherit -j.
 $(CONFIGURATIONS:%=signoff-%): signoff-%:
 	@echo "signoff: starting $*"
-	@set -o pipefail; signoff run signoff/$*.toml 2>&1 | stdbuf -oL sed 's/^/[$*] /'
+	@set -o pipefail; env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml 2>&1 | stdbuf -oL sed 's/^/[$*] /'
 
 test: all pytest signoff
 

@@ -162,11 +162,18 @@ def figures(report_path, drc_path, route_log_path):
     }
 
 
+MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
 def run_flow(work):
     """Run the flow script into work; return its wall and CPU time in s."""
     start = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["bash", str(ROOT / "flow" / "run_flow.sh"), str(work)], cwd=ROOT)
+    # The flow's make runs its steps one at a time
+    # A make above this one (make -j test) passes its jobs through MAKEFLAGS, and the flow's Makefile, run in
+    # parallel, asks for files that no rule has written yet.
+    environment = {name: value for name, value in os.environ.items() if name not in MAKE_VARIABLES}
+    result = subprocess.run(["bash", str(ROOT / "flow" / "run_flow.sh"), str(work)], cwd=ROOT, env=environment)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     if result.returncode != 0:
         raise ReportError(f"the flow stopped (exit {result.returncode})")
