@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Honsar was reviewed before any circuit was designed. The reviewers had only the specification and the plan, worked concrete cases through it by hand and with short behavioural models, and reported only faults that they could show with a failing case. A second reading of the plan later added three cases (S1 to S3). The first cut was then read as a review of its own (L1 to L5, M1 to M3), and the plan as changed by those repairs was reviewed once more by one reviewer who had only the specification and the changed plan (N1 to N5). The plan was fixed where a case held, and no limit of the specification was eased.
+The plan of Honsar was reviewed before any circuit was designed. The reviewers had only the specification and the plan, worked concrete cases through it by hand and with short behavioural models, and reported only faults that they could show with a failing case. A second reading of the plan later added three cases (S1 to S3). The first cut was then read as a review of its own (L1 to L5, M1 to M3), and the plan as changed by those repairs was reviewed once more by one reviewer who had only the specification and the changed plan (N1 to N5). The signed-off converter was reviewed in turn, with the plan for drawing the rest of the macro (Q1 to Q4, P1). The plan was fixed where a case held, and no limit of the specification was eased.
 
 The table gives each case, its severity, what was done about it, and the test or run that covers it now. A run named here is a bench of ``signoff/honsar.toml``. Its figures are in the CI run's report, ``build/signoff/honsar/report.json``, and the README quotes the ones that matter.
 
@@ -135,3 +135,28 @@ The table gives each case, its severity, what was done about it, and the test or
      - The figures in units are the measured ones; Cp is 64 fF to 89 fF.
      - ``dac_step`` at every corner.
 
+   * - Q1
+     - signoff's table of ``honsar.toml`` labelled ``offset_sigma``, ``trim_residual`` and ``resolve_time`` "met on the schematic", because their benches also simulate the clock buffer (the offset deck every cell), which was still schematic, while the README called them extracted.
+     - high
+     - Every leaf cell of the analog macro is drawn (DAC half, T-switch, divider, clock buffer), each with its layout key in ``honsar.toml`` and a configuration of its own. The DAC half is simulated from the project's own extraction, Magic's less the share of TopMetal1 over its MIMs that the MIMs' electrodes shield on the chip (``doc/notes/dac_own_extraction.md``). The docs take each figure's view from signoff's own table. Drawing the DAC raised the top-plate parasitic to 6 to 7.6 units against the 2 that its gain needs, so the DAC gain rows and the largest code error of ``adc_run`` are listed in ``signoff/pending`` with that analysis.
+     - signoff's table ``build/signoff/honsar/spec/table.md`` in the CI run of commit 926a9dc, which labels no row "on the schematic" and gives every value the configured netlists, extracted for every cell; ``signoff/honsar_cdac_half.toml``, ``honsar_tgate.toml``, ``honsar_vcm.toml`` and ``honsar_clkbuf.toml``, each ending in SIGNOFF PASS there.
+   * - Q2
+     - A run of 64 consecutive conversions at tt stopped after 41 with "Timestep too small" at a rising edge of the bench clock, and the converter decks had no fallback.
+     - high
+     - Confirmed on ``clock_edges``, which stops the same way at slow_cold in 9 s: a pulse clock plants a breakpoint at each edge, and ngspice's time point lands a rounding error (1.6e-20 s) short of it, takes that as a step and fails to grow from it; neither tolerance, ``delmin`` nor ``minbreak`` moves it. ``clock_edges`` takes a smooth clock without breakpoints, which mends it there. In the co-simulated converter the same smooth clock stops at the first edge, and the tt stop of the long record ends on the breakpoint with a second one a rounding error after it, whose source is not found; it stays open in ``signoff/pending`` (``long_record_tt``). ``adc_run``, ``long_record`` and the held-input run of ``adc_dc`` repeat a stopped analysis once at reltol 1e-4 with steps of at most 2 ns and say so; a second stop fails, and signoff still fails a deck run that stopped once.
+     - ``make long-record``, recorded in ``doc/long_record.md`` with its codes (64 conversions at slow_cold and fast_hot, 60 at tt); ``clock_edges`` at every corner in ``signoff/honsar_clkbuf.toml``; ``doc/notes/clock_edge_timestep.md``.
+   * - Q3
+     - The trim bench sized its seeded decision noise from the preamplifier's ``.noise`` alone (0.149 mV at slow_cold, 0.178 mV at fast_hot), below the comparator's estimate with the latch.
+     - medium
+     - The counts carry the model's estimate, preamplifier and StrongARM pair in quadrature (0.161 mV at slow_cold, 0.179 mV at tt, 0.200 mV at fast_hot, extracted). The ties that made the misses at 85 C stay: 35 of 40 samples within 1 mV at fast_hot, every miss a tie of none and all, so the tie break of the on-chip trim is still needed.
+     - ``trim`` at every corner in CI (its log prints both terms); ``make trim-temperatures``, recorded in ``doc/trim_temperatures.md`` (run of commit a88ee65).
+   * - Q4
+     - ``honsar/block_runs.py`` imported the comparator noise terms from ``benches/comparator_noise.py``.
+     - low
+     - The terms live in ``honsar/comparator_noise.py``; the bench and the model's block runs import them from there.
+     - ``tests/test_package_imports.py``, which fails where any module of ``honsar/`` imports one of ``benches/``; ``tests/test_comparator_noise.py``.
+   * - P1
+     - Clean-clone runs took 195 to 219 CPU-minutes on one machine, and the drawn cells add four configurations, their extractions and slower converter runs.
+     - high
+     - ``make test`` runs the six configurations side by side, and ``.ci/run`` samples the CPU time of every bench and check from ``/proc`` and prints it as a table. No sample, corner or row was dropped, and the trim bench was not cut: its counts now carry the latch's noise term as well (Q3), and the whole still fits with room to spare. The flow of the SAR logic had to be kept from inheriting the side-by-side ``make -j`` (``doc/notes/flow_make_flags.md``).
+     - ``.ci/run``, which prints its wall and CPU time and the table; the CI run of commit 926a9dc took 19 min 30 s and 136.0 CPU-minutes on 8 cores, of which the trim bench 56 and ``adc_dc`` 18; the README's bench table gives each bench's share.

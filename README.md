@@ -7,85 +7,116 @@ The weak-inversion input pair is what sets the comparator apart. The loads' offs
 ```
  vinp ──[T-switch]──┬── topp ─────────┐                  trim[4:0]
           vcm ┘     │                 │                      │
-         DAC, P side (1022 Cu)        ├──► preamplifier ──► trim DAC ──► StrongARM ──► SR latch ──► comp, valid
+   DAC, P side (halves a, b)          ├──► preamplifier ──► trim DAC ──► StrongARM ──► SR latch ──► comp, valid
          drivers on vref              │    (tail mirror from ibias)          ▲
  vinn ──[T-switch]──┬── topn ─────────┘                                      │
           vcm ┘     │                          vref ──► vcm divider        clk ──► clock buffer ──► clk_logic
-         DAC, N side (1022 Cu)                                                          │
+   DAC, N side (halves a, b)                                                            │
               ▲                                                                         ▼
               └──────────── pa, pb, na, nb, sample ◄──────────── SAR logic ◄──── comp
 ```
 
 ## Results
 
-The figures below come from the CI run of commit 8d06f47 (`.ci/run` on a clean clone with an empty HOME, 28 minutes 4 seconds on 8 cores, 195.2 CPU-minutes). Both configurations ended in SIGNOFF PASS. A clean-clone run of commit 03a6566 gave the same figures in 31 minutes 5 seconds and 218.5 CPU-minutes, which is over the 200 CPU-minutes that CI may use, so the run time stays listed in `signoff/pending`. The comparator is drawn, and every figure that runs through it comes from its extracted netlist (C only). The T-switches, the DAC, the divider and the clock buffer stay schematic, with estimated wire loads. SNDR and DNL come from the error and noise model, whose parameters come from block runs at the same corner. Each figure names the bench and the corner that gave the worst value. `doc/datasheet.md` has every row at every corner, and the open items are in `signoff/pending`, which CI prints.
+The figures below come from the CI run of commit 926a9dc (`.ci/run` on a clean clone with an empty HOME, 19 minutes 30 seconds and 136.0 CPU-minutes on 8 cores). Every analog leaf cell is drawn, and every figure that runs through one comes from its extracted netlist (C only; the DAC half from the project's own extraction, see Layout). The macro's top-level wiring stays an estimate. SNDR and DNL come from the error and noise model, whose parameters come from block runs at the same corner. Each figure names the bench and the corner that gave the worst value. `doc/datasheet.md` has every row at every corner.
 
-| Figure | Limit | Result | View | Bench and corner |
-|---|---|---|---|---|
-| Largest code error, eight consecutive conversions of a sine at 200 kS/s | ≤ 2 LSB | 0.56 LSB | extracted comparator, schematic switches and DAC | `adc_run`, tt |
-| Analog supply current at 200 kS/s | ≤ 30 uA | 14.46 uA | extracted comparator, schematic switches and DAC | `adc_run`, tt |
-| SAR logic power at 200 kS/s (stretch, reported) | | 20.4 uW | routed logic, typical Liberty corner | `sar_flow` |
-| Largest code error, eight held inputs, trimmed at the corner | ≤ 2 LSB | 1 LSB | extracted comparator, schematic switches and DAC | `adc_dc`, fast_hot |
-| Largest difference of the model's codes from the transistors' for those inputs | ≤ 1 LSB | 0 LSB | model against transistors | `adc_dc`, every corner |
-| SNDR, full-scale 10 kHz sine, fixed-seed mismatch, noise on | ≥ 57 dB | 60.66 dB | model | `model`, slow_cold |
-| Largest DNL (stretch) | ≤ 0.5 LSB | 0.055 LSB | model | `model`, fast_hot |
-| Model's tracking harmonics against both T-switches on transistors | within 20% | 0.39% (0.2379 against 0.2370 mV) | model and schematic switches | `model`, slow_cold |
-| Comparator offset sigma before trim, 40 samples | ≤ 3 mV | 1.876 mV | extracted | `comparator_offset`, tt |
-| Offset sigma predicted by the offset equation, 2 samples | ≤ 3 mV | 1.65 and 1.59 mV as written, 1.80 and 1.70 mV with Iload/Iin | single-device Monte Carlo | `offset_equation`, tt |
-| Samples within 1 mV after the production trim, of 40 | ≥ 95% | 100% | extracted | `trim`, slow_cold |
-| Samples within 0.5 mV after the production trim, of 40 (stretch) | ≥ 95% | 92.5%, missed | extracted | `trim`, slow_cold |
-| Comparator resolve time for ±0.9 mV | ≤ 150 ns | 6.05 ns | extracted | `comparator_speed`, fast_hot, in both configurations |
-| Comparator input-referred noise, an estimate from .noise | ≤ 0.4 mV | 0.307 mV | schematic | `comparator_noise`, fast_hot |
-| Worst setup and hold slack of the routed SAR logic, 5% derate | ≥ 0 ns | 5.08 ns and 0.13 ns | routed logic | `sar_flow`, slow and fast Liberty corners |
-| Routing DRC and antenna violations of the SAR logic | 0 | 0 | routed logic | `sar_flow` |
-| DRC errors and LVS of the drawn comparator | 0, match | 0, match | layout | `signoff/honsar_comparator.toml` |
-| Farthest N+ from a substrate tie, wide-metal spacing violations | ≤ 20 um, 0 | 6.4 um, 0 | layout | `scripts/kit_rules.py` |
-| Harmonics of a tracked full-scale 10 kHz sine | ≤ 0.3 mV rms | 0.237 mV | schematic switches and DAC, extracted comparator | `tracking`, slow_cold |
-| DAC bit-8 step against vref/2 | within ±0.05% | -0.029% to +0.027% | schematic DAC, extracted comparator | `dac_step`, fast_hot and slow_cold |
-| Trim carry steps over the mean step | 0.5 to 1.5 | 1.00 to 1.12 | extracted | `trim_codes`, slow_cold |
-| Trimmed residual without mismatch | ≤ 1 mV | 0.88 mV | extracted | `trim`, fast_hot |
-| Failed checks of the SAR logic bench, and outputs unknown after reset | 0 | 0 and 0 | RTL | `sar_logic` |
+The drawn DAC misses its gain. Its top-plate parasitic Cp reads 6.0 to 7.6 units of the 5 um unit against the 2 units that a binary DAC without a dummy needs (Cp = 2·Cu), so every DAC step is 0.39% to 0.55% short. That fails `dac_gain_error_low`, the largest code error of `adc_run` at tt (2.34 LSB against 2) and the model's SNDR at fast_hot (56.05 dB against 57, where the full-scale sine now clips). The configurations of the five drawn cells end in SIGNOFF PASS; `signoff/honsar.toml` ends in SIGNOFF OPEN, with these rows in `signoff/pending` with their analysis: a unit large enough for Cp = 2·Cu (near 10 um) breaks the tracking and supply current rows, so the way on is a smaller Cp outside the DAC or a DAC whose termination is not Cp. The planted fault that narrows the T-switch's outer NMOS aims at `sndr`, which now misses without it, so signoff counts it as catching nothing and it is listed there too; it moved `sndr` at slow_cold from 57.87 dB to 56.32 dB.
 
-The whole converter takes 37.75 uW at 200 kS/s, 17.35 uW of it analog (14.46 uA at 1.2 V) and 20.4 uW in the logic. With the model's SNDR of 61.23 dB at tt (9.88 effective bits) its Walden figure of merit is 200 fJ a conversion step (92 fJ for the analog part alone), and its Schreier figure of merit 155.5 dB.
+| Figure | Limit | Result | Bench and corner |
+|---|---|---|---|
+| Largest code error, eight consecutive conversions of a sine at 200 kS/s | ≤ 2 LSB | 2.34 LSB, missed | `adc_run`, tt |
+| Analog supply current at 200 kS/s | ≤ 30 uA | 15.78 uA | `adc_run`, tt |
+| SAR logic power at 200 kS/s (stretch, reported) | | 20.4 uW | `sar_flow`, typical Liberty corner |
+| Largest code error, eight held inputs, trimmed at the corner | ≤ 2 LSB | 2 LSB | `adc_dc`, every corner |
+| Largest difference of the model's codes from the transistors' for those inputs | ≤ 1 LSB | 0 LSB | `adc_dc`, every corner |
+| SNDR, full-scale 10 kHz sine, fixed-seed mismatch, noise on (model) | ≥ 57 dB | 56.05 dB, missed (57.22 dB at tt, 57.87 dB at slow_cold) | `model`, fast_hot |
+| Largest DNL (model, stretch) | ≤ 0.5 LSB | 0.223 LSB | `model`, fast_hot |
+| Model's tracking harmonics against both T-switches on transistors | within 20% | 0.45% (0.2425 against 0.2414 mV) | `model`, slow_cold |
+| DAC bit-8 step against vref/2 | within ±0.05% | -0.547% to -0.387%, missed | `dac_step`, slow_cold and tt |
+| Largest bit weight error of the drawn DAC half | ≤ 0.25 LSB | 0.063 LSB | `dac_weights`, slow_cold, in `honsar_cdac_half.toml` |
+| Harmonics of a tracked full-scale 10 kHz sine | ≤ 0.3 mV rms | 0.245 mV (0.240 mV with the T-switch's own configuration) | `tracking`, slow_cold |
+| Largest difference of vcm from vref/2 at the sampling instants | ≤ 5 mV | 2.24 mV | `vcm_load`, slow_cold, in `honsar_vcm.toml` |
+| Slowest 10% to 90% edge of the buffered clocks | ≤ 0.5 ns | 0.166 ns | `clock_edges`, slow_cold, in `honsar_clkbuf.toml` |
+| T-switch on-resistance, held error, full-scale droop | ≤ 7 kohm, ≤ 0.5 LSB, ≤ 0.25 LSB | 1.47 kohm, 0.436 LSB, 0.190 LSB | `switch`, slow_cold and fast_hot |
+| Comparator offset sigma before trim, 40 samples | ≤ 3 mV | 1.876 mV | `comparator_offset`, tt |
+| Offset sigma predicted by the offset equation, 2 samples | ≤ 3 mV | 1.64 and 1.59 mV as written, 1.78 and 1.70 mV with Iload/Iin | `offset_equation`, tt |
+| Samples within 1 mV after the production trim, of 40 | ≥ 95% | 100% | `trim`, slow_cold |
+| Samples within 0.5 mV after the production trim, of 40 (stretch) | ≥ 95% | 85%, missed | `trim`, slow_cold |
+| Trimmed residual without mismatch | ≤ 1 mV | 0.82 mV | `trim`, fast_hot |
+| Trim carry steps over the mean step | 0.5 to 1.5 | 1.00 to 1.12 | `trim_codes`, slow_cold |
+| Comparator resolve time for ±0.9 mV | ≤ 150 ns | 6.04 ns | `comparator_speed`, fast_hot, in both configurations |
+| Comparator input-referred noise, an estimate from .noise, on its schematic | ≤ 0.4 mV | 0.307 mV | `comparator_noise`, fast_hot |
+| Worst setup and hold slack of the routed SAR logic, 5% derate | ≥ 0 ns | 5.08 ns and 0.13 ns | `sar_flow`, slow and fast Liberty corners |
+| Routing DRC and antenna violations of the SAR logic | 0 | 0 | `sar_flow` |
+| Failed checks of the SAR logic bench, and outputs unknown after reset | 0 | 0 and 0 | `sar_logic` |
+| DRC errors and LVS of every drawn cell | 0, match | 0, match | the five cells' configurations |
+| Farthest N+ from a substrate tie, wide-metal spacing violations | ≤ 20 um, 0 | 6.4 um, 0 | `scripts/kit_rules.py` on every drawn GDS |
+
+The whole converter takes 39.34 uW at 200 kS/s, 18.94 uW of it analog (15.78 uA at 1.2 V, of which the divider now draws about 1.15 uA) and 20.4 uW in the logic. With the model's SNDR of 57.22 dB at tt (9.21 effective bits) its Walden figure of merit is 331 fJ a conversion step (160 fJ for the analog part alone) and its Schreier figure of merit 151.3 dB.
 
 The offset equation, evaluated from single-device Monte Carlo at tt, predicts 0.86 of the comparator Monte Carlo's 1.876 mV as the specification writes it, and 0.93 with the ratio of load to input current in its referral, since each load also carries half the trim DAC's current. Both are within 20%, and the rest lies within the sampling error of a sigma from 40 samples (about 11%) and of the latch's sigma from 20 latches (about 16%).
 
-The stretch row of 0.5 mV after trim is missed in 3 of 40 samples (0.53 to 0.63 mV). In each, the counts at the two codes around the flip were all zeros and all ones, so the procedure could not tell which code is nearer and kept the lower one. A count of 16 decisions tells nothing beyond about 0.3 mV (two noise sigmas at slow_cold), so meeting 0.5 mV in every such case needs a step of at most 0.8 mV there, which with 31 steps is a span below the 12.6 mV that the trim span row asks. `signoff/pending` lists it with this analysis.
+The stretch row of 0.5 mV after trim is missed in 6 of 40 samples (0.55 mV to 0.65 mV). In five of them the counts at the two codes around the flip were all zeros and all ones, so the procedure could not tell which code is nearer and kept the lower one; in the sixth the upper code's count (15 of 16) was the nearer half and its step still left 0.60 mV. A count of 16 decisions tells nothing beyond about 0.3 mV (two noise sigmas at slow_cold), so meeting 0.5 mV in every such case needs a step of at most 0.8 mV there, which with 31 steps is a span below the 12.6 mV that the trim span row asks. The counts now carry the comparator's whole noise estimate, preamplifier and latch (0.16 mV at slow_cold), as the review's case Q3 asks, where they carried the preamplifier's alone; with that draw of noise 5 samples tie where 3 did. `signoff/pending` lists it with this analysis, and the tie break of the on-chip trim is the next attempt.
 
 The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient. It adds two terms in quadrature: the preamplifier and trim DAC, integrated at the preamplifier output in reset and divided by its gain, and the StrongARM input pair, biased at its evaluation operating point read from a transient, integrated over the evaluation time read from the same transient and referred through the preamplifier gain. The StrongARM's cross-coupled pairs are left out, so the latch term is a lower bound. The row is judged on the comparator's schematic with its estimated wire loads, the view that the specification gives, and the bench prints the extracted comparator's estimate beside it (`noise_configured_mv`), which is lower because the drawn preamplifier outputs carry more capacitance.
 
 ## Benches
 
-Each bench of `signoff/honsar.toml` runs at tt, slow_cold and fast_hot unless a row names fewer. The times are CPU time on one core at tt, from single runs with `signoff sim`.
+Each bench of `signoff/honsar.toml` runs at tt, slow_cold and fast_hot unless a row names fewer, on the extracted cells. The CPU-minutes are those of all its runs in the CI run named under Results, sampled from `/proc` once a second by `scripts/cpu_by_bench.py`, which `.ci/run` prints as a table.
 
-| Bench | What it runs | Rows | View of the comparator | Time |
+| Configuration | Bench | What it runs | Rows | CPU-minutes |
 |---|---|---|---|---|
-| `switch` | T-switch, divider and DAC: R_on sweep, droop, switch-off steps, bit-8 settling | `switch_on_resistance`, `switch_hold_error`, `switch_full_scale_droop`, `dac_settling` | none | 40 s |
-| `tracking` | both T-switches tracking a full-scale 10 kHz sine onto the DAC | `tracking_harmonics` | extracted | 60 s |
-| `dac_step` | bit-8 step on the held top plates | `dac_gain_error_low`, `dac_gain_error_high` | extracted | 90 s |
-| `preamp_op` | preamplifier and trim DAC: operating point, gain, trim step and span, tail over the supply | `preamp_*`, `latch_overdrive`, `trim_span`, `trim_step` | schematic of the two cells | 12 s |
-| `latch_speed` | clock buffer, StrongARM and SR latch | `latch_resolve`, `latch_decisions`, `latch_reset` | schematic of the two cells | 21 s |
-| `comparator_offset` | one staircase a sample, -10 mV to +10 mV, in 0.5 mV steps within 5 mV and 1 mV steps beyond | `offset_sigma` (40 samples at tt) | extracted | 34 s a sample |
-| `comparator_speed` | trip by a coarse and a fine staircase, then ±0.9 mV about it, codes 15 and 16 | `resolve_time` | extracted | 42 s |
-| `comparator_noise` | `.noise` of the comparator in reset, and of the StrongARM pair at its evaluation bias | `comparator_noise` | schematic, extracted printed beside it | 90 s |
-| `trim_codes` | clocked trip at codes 0, 7, 8, 15, 16, 23, 24 and 31 | `trim_carry_low`, `trim_carry_high` | extracted | 140 s |
-| `trim` | production trim procedure, then the residual from one staircase about the procedure's estimate | `trim_residual` (40 samples at slow_cold), `trim_residual_nominal` | extracted | 120 s a sample at slow_cold |
-| `adc_run` | whole converter, eight consecutive conversions of a sine | `function_typical`, `supply_current` (tt) | extracted | 315 s |
-| `adc_dc` | trim search, then eight held inputs in consecutive conversions, and the model with noise off on its own runs | `dc_accuracy`, `model_agreement` | extracted | 500 s |
-| `model` | block runs of the DAC, T-switch and comparator, then the error and noise model on 8192 conversions of a sine | `sndr`, `dnl`, `model_tracking` (slow_cold) | extracted | 70 s |
-| `offset_equation` | operating point, 200 copies each of the input device and the load, 20 StrongARM and SR latches | `offset_predicted` (2 samples at tt) | schematic of the comparator's cells | 65 s a sample |
-| `sar_flow` | the stock OpenROAD flow on the SAR logic, and a gate-level activity run for its power | `logic_setup_slack`, `logic_hold_slack`, `logic_violations`, `logic_power` | none | 160 s on two threads |
-| `sar_logic` | self-checking logic bench and reset test in Icarus | `logic_bench`, `logic_reset` | none | 2 s |
+| `honsar` | `switch` | T-switch, divider and DAC: R_on sweep, droop, switch-off steps, bit-8 settling | `switch_on_resistance`, `switch_hold_error`, `switch_full_scale_droop`, `dac_settling` | 0.9 |
+| `honsar` | `tracking` | both T-switches tracking a full-scale 10 kHz sine onto the DAC | `tracking_harmonics` | 2.8 |
+| `honsar` | `dac_step` | bit-8 step on the held top plates | `dac_gain_error_low`, `dac_gain_error_high` | 1.4 |
+| `honsar` | `preamp_op` | preamplifier and trim DAC cells: operating point, gain, trim step and span, tail over the supply | `preamp_*`, `latch_overdrive`, `trim_span`, `trim_step` | 0.3 |
+| `honsar` | `latch_speed` | clock buffer, StrongARM and SR latch cells | `latch_resolve`, `latch_decisions`, `latch_reset` | 0.6 |
+| `honsar` | `comparator_offset` | one staircase a sample, -10 mV to +10 mV, in 0.5 mV steps within 5 mV and 1 mV steps beyond | `offset_sigma` (40 samples at tt) | 13.4 |
+| `honsar` | `comparator_speed` | trip by a coarse and a fine staircase, then ±0.9 mV about it, codes 15 and 16 | `resolve_time` | 1.3 |
+| `honsar` | `comparator_noise` | `.noise` of the comparator in reset, and of the StrongARM pair at its evaluation bias | `comparator_noise` | 2.5 |
+| `honsar` | `trim_codes` | clocked trip at codes 0, 7, 8, 15, 16, 23, 24 and 31 | `trim_carry_low`, `trim_carry_high` | 4.2 |
+| `honsar` | `trim` | noise estimate, production trim procedure, then the residual from one staircase about the procedure's estimate | `trim_residual` (40 samples at slow_cold), `trim_residual_nominal` | 56.2 |
+| `honsar` | `adc_run` | whole converter, eight consecutive conversions of a sine | `function_typical`, `supply_current` (tt) | 4.2 |
+| `honsar` | `adc_dc` | trim search, eight held inputs in consecutive conversions, and the model with noise off on its own runs | `dc_accuracy`, `model_agreement` | 17.6 |
+| `honsar` | `model` | bit steps of the DAC, switch and comparator runs, then the error and noise model on 8192 conversions of a sine | `sndr`, `dnl`, `model_tracking` (slow_cold) | 2.8 |
+| `honsar` | `offset_equation` | operating point, 200 copies each of the input device and the load, 20 StrongARM and SR latches | `offset_predicted` (2 samples at tt) | 1.3 |
+| `honsar` | `sar_flow` | the stock OpenROAD flow on the SAR logic, and a gate-level activity run for its power | `logic_setup_slack`, `logic_hold_slack`, `logic_violations`, `logic_power` | 0.8 (sampled; its short tool runs fall between samples) |
+| `honsar` | `sar_logic` | self-checking logic bench and reset test in Icarus | `logic_bench`, `logic_reset` | under 0.1 |
+| `honsar` | planted faults | the T-switch's two faults and the logic's, each rerun at every corner of its row | | 5.0 |
+| `honsar_comparator` | `comparator_speed` | as above, the comparator alone | `resolve_time` | 1.5 |
+| `honsar_cdac_half` | `dac_weights` | a step of each bit of the extracted half, loaded by the rest of its side, the switches and the comparator | `dac_weight_error` | 4.5 |
+| `honsar_tgate` | `tracking` | as above, with the extracted T-switch | `tgate_tracking_harmonics` | 2.6 |
+| `honsar_vcm` | `vcm_load` | both T-switches sampling a full-scale sine at 200 kS/s, vcm read at the sampling instants | `vcm_error` | 2.9 |
+| `honsar_clkbuf` | `clock_edges` | the buffered clocks loaded by the comparator and the logic's clock buffer input | `clock_edge` | 4.0 |
+| each drawn cell | DRC, LVS, extraction | the kit's KLayout deck, Magic and Netgen | | 0.3 a cell for DRC; LVS and extraction take seconds |
 
-The comparator's own configuration, `signoff/honsar_comparator.toml`, judges the drawn comparator alone: DRC in the kit's deck, LVS, extraction, and `resolve_time` on the extracted netlist at the three corners.
+Each drawn cell's own configuration judges that cell alone: DRC in the kit's deck, LVS, extraction, and its locked row at the three corners. Its bench reads the cell's neighbours from their own netlists under `build/`, as the comparator's reads the clock buffer's.
 
-The comparator benches run ngspice at a relative tolerance of 1e-3 with steps of up to 10 ns, against the configuration's 1e-4. On the extracted comparator this gave the same decisions of an offset staircase and the same eight codes of `adc_dc` at tt in a half and a third of the time. Where ngspice gives up an analysis at that tolerance, the comparator session repeats it whole at 1e-4 and says so in its output.
+The comparator benches run ngspice at a relative tolerance of 1e-3 with steps of up to 10 ns, against the configuration's 1e-4. On the extracted comparator this gave the same decisions of an offset staircase and the same eight codes of `adc_dc` at tt in a half and a third of the time. Where ngspice gives up an analysis at that tolerance, the comparator session repeats it whole at 1e-4 and says so in its output. The converter decks (`adc_run`, `long_record`) and the held-input run of `adc_dc` do the same: a stopped analysis is repeated once at 1e-4 with steps of at most 2 ns and announced, and a second stop fails the run. signoff still fails a deck run whose log holds "Timestep too small", so there the repeat only gives the whole table of a run that failed.
 
 ## Layout
 
+Every leaf cell of the analog macro is drawn by one Magic Tcl script under `layout/`, with the kit's device generators, ports labelled on metal, and substrate and n-well ties within LU.b. `make layout` writes each GDS under `build/layout/`, and `make layout-plot` the plots below. Each cell has a configuration of its own that judges it alone: DRC in the kit's deck, LVS, extraction, and its one locked row at tt, slow_cold and fast_hot. The macro's top level, the placement of the cells and the wiring between them, stays SPICE (`spice/honsar_adc.spice` and `spice/honsar_cdac.spice`) with estimated wire loads.
+
+| Cell | Size | Drawn as | Configuration and row | Extraction |
+|---|---|---|---|---|
+| `honsar_comparator` | 47.6 um × 128.2 um | preamplifier, trim DAC, StrongARM and SR latch in rows; the input pair a cross-quad | `honsar_comparator.toml`, `resolve_time` | Magic, C only |
+| `honsar_cdac_half` | 239.9 um × 162.7 um | 511 units of 5 um in a 16 × 32 array about its centre, a ring of dummies, nine drivers in a row below | `honsar_cdac_half.toml`, `dac_weight_error` | the project's own: Magic's, less the share over the MIMs (under 2 s) |
+| `honsar_tgate` | 11.3 um × 51.1 um | the switch devices in fingers under 12 um, each switch PMOS in an n-well of its own on the middle node | `honsar_tgate.toml`, `tgate_tracking_harmonics` | Magic, C only |
+| `honsar_vcm` | 81.8 um × 35.9 um | eight rhigh segments of 30 um in one row with a dummy at each end, and two cmim of 30 um | `honsar_vcm.toml`, `vcm_error` | Magic, C only |
+| `honsar_clkbuf` | 6.7 um × 13.3 um | one row of three inverters | `honsar_clkbuf.toml`, `clock_edge` | Magic, C only |
+
 ![Drawn comparator](doc/honsar_comparator_layout.png)
 
-`layout/honsar_comparator.tcl` draws the comparator in Magic with the kit's device generators, as one cell of 47.6 um by 128.2 um. From the bottom, it holds the logic rows (SR latch, StrongARM and the trim DAC's inverters), the preamplifier loads and the link resistor, the input pair as a cross-quad in one n-well tied to its common source with dummies at both ends, the tail and its mirror, and the trim DAC's 8 by 4 array of unit cells, with each binary group spread about the array's centre. Every row has its own tap strip. The load pieces are placed ABBA, which puts outp on the outer pieces, so its extracted wiring is about 106 fF against 98 fF on outn; the offset that this leaves is common to every sample and is trimmed with the rest. `scripts/kit_rules.py` measures LU.b and the wide-metal spacing on the GDS in CI as well (farthest N+ 6.4 um from a substrate tie).
+The comparator holds, from the bottom, the logic rows (SR latch, StrongARM and the trim DAC's inverters), the preamplifier loads and the link resistor, the input pair as a cross-quad in one n-well tied to its common source with dummies at both ends, the tail and its mirror, and the trim DAC's 8 by 4 array of unit cells, with each binary group spread about the array's centre. Every row has its own tap strip. The load pieces are placed ABBA, which puts outp on the outer pieces, so its extracted wiring is about 106 fF against 98 fF on outn; the offset that this leaves is common to every sample and is trimmed with the rest.
+
+![Drawn DAC half](doc/honsar_cdac_half_layout.png)
+
+The DAC half is the leaf of the DAC: each side is two instances of it, so one extraction serves all four halves. Every bit lies about the array's centre, bit 0 beside it, with one inner dummy. The bottom-plate buses run on Metal3 under each row and Metal4 stubs and trunks, under the Metal5 bottom plates; the top plate is a TopMetal1 grid of row strips joined by two column strips. The ring dummies have both plates on vss and only a small TopMetal1 patch on their far side, so that they do not face the edge units' top plates. Magic's extraction gives TopMetal1 over a MIM a fringe to the substrate that the MIM's electrodes shield on the chip, so both configurations simulate `build/extracted_own/honsar_cdac_half.spice`, Magic's netlist less that share, which `scripts/extract_cdac_half.py` measures on a copy whose MIMs read as plain Metal5 (9 fF of 72 fF a half). Even so the top-plate parasitic reads 6 to 7.6 units against the 2 that the DAC's gain needs, which `signoff/pending` lists with its analysis.
+
+![Drawn T-switch](doc/honsar_tgate_layout.png) ![Drawn divider](doc/honsar_vcm_layout.png) ![Drawn clock buffer](doc/honsar_clkbuf_layout.png)
+
+The kit's PSP models of sg13_lv devices change far more with a finger's width than a wide device should (at slow_cold a single 42 um PMOS finger conducts under a fiftieth of what fingers of 6 um give for the same width), so every finger is under 12 um and the schematics give each device its drawn fingers as `ng`. Magic writes the divider's rhigh without its nSD and EXTBlock layers, so its script adds them to the GDS. `scripts/kit_rules.py` measures LU.b and the wide-metal spacing on every drawn GDS in CI (farthest N+ 6.4 um from a substrate tie in the comparator and the T-switch).
 
 ## Commands
 
@@ -107,14 +138,15 @@ Run the tests, then the whole sign-off:
 make test
 ```
 
-`make test` runs the Python tests, the project's rule script on the comparator's GDS, and then `signoff run` on `signoff/honsar_comparator.toml` and `signoff/honsar.toml`. The project needs the sign-off command `signoff`, as well as ngspice with XSPICE and d_cosim, xschem, Magic, Netgen, KLayout with its Python module (named by `PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts and their ihp-sg13g2 platform (named by `FLOW_HOME`), and Python 3 with numpy, scipy and pytest. The datasheet's plots need matplotlib as well. `.ci/run` installs the packages. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`make test` runs the Python tests, the project's rule script on every drawn GDS, and then `signoff run` on the six configurations side by side: `signoff/honsar.toml` (the converter) and `honsar_comparator`, `honsar_cdac_half`, `honsar_tgate`, `honsar_vcm` and `honsar_clkbuf` (each drawn cell alone). Each line of their output starts with the configuration's name. The project needs the sign-off command `signoff`, as well as ngspice with XSPICE and d_cosim, xschem, Magic, Netgen, KLayout with its Python module (named by `PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts and their ihp-sg13g2 platform (named by `FLOW_HOME`), and Python 3 with numpy, scipy and pytest. The datasheet's plots need matplotlib as well. `.ci/run` installs the packages. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Two longer runs stay outside CI, and their results are recorded in `doc/`:
 
 | Target | What it runs | Record |
 |---|---|---|
 | `make crossings` | each block's shortest bench at the crossings of process, supply, temperature and passives | `doc/crossings.md` |
-| `make trim-temperatures` | the trim with 40 mismatch samples at 27 C and 85 C | `doc/trim_temperatures.md` |
+| `make trim-temperatures` | the trim with 40 mismatch samples at 27 C and 85 C (`JOBS=N` keeps it to N cores) | `doc/trim_temperatures.md` |
+| `make long-record` | 64 consecutive conversions of a near-full-scale sine on transistors at every corner | `doc/long_record.md` |
 | `make flow` | the SAR logic through the OpenROAD flow into `build/flow`, with its figures | printed |
 | `make datasheet RUN=folder RUN_NAME='...'` | the datasheet's results tables and plots from a finished run of both configurations | `doc/datasheet.md` and its plots |
 
@@ -139,9 +171,9 @@ The SAR logic `honsar_sar` has the inputs `clk`, `rst_n` and `comp`, and drives 
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | Leaf cells. `honsar_cdac.sch` and `honsar_trimdac.sch` are typed out by `scripts/make_cdac.py` and `scripts/make_trimdac.py` |
-| `spice/` | The comparator and the analog macro above the leaf cells |
-| `layout/` | The comparator's Magic script |
+| `xschem/` | Leaf cells. `honsar_cdac_half.sch` and `honsar_trimdac.sch` are typed out by `scripts/make_cdac.py` and `scripts/make_trimdac.py` |
+| `spice/` | The comparator, the DAC side (two halves) and the analog macro above the leaf cells |
+| `layout/` | The Magic script of each drawn cell |
 | `rtl/` | SAR logic |
 | `flow/` | The SAR logic's settings for the OpenROAD flow, its constraints, and the script that runs it |
 | `benches/` | ngspice decks, command benches and the logic testbench |
@@ -149,5 +181,5 @@ The SAR logic `honsar_sar` has the inputs `clk`, `rst_n` and `comp`, and drives 
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `crossings/` | The configuration of the crossings, outside CI |
 | `doc/` | Datasheet with its plots, design review table, notes on design failures and the records of the runs outside CI |
-| `scripts/` | Schematic generators, the kit rule script, the layout plot and the datasheet's tables and plots |
+| `scripts/` | Schematic generators, the DAC half's own extraction, the kit rule script, the layout plot, the CI's CPU sampler and the datasheet's tables and plots |
 | `tests/` | Python tests, their cases and the planted faults |
