@@ -41,3 +41,7 @@ The last point lies on the breakpoint itself, within a rounding error, reached b
 The converter decks keep the pulse clock. With the smooth clock the eight conversions of `adc_run` at tt stopped at the first rising edge at 30.63 us (step 1.25e-20 s, "cause unrecorded"), after the step control had grown to 4 ns in front of the edge, so it is no mend for the co-simulated converter. Instead `benches/adc_run.sp`, `benches/long_record.sp` and the held-input run of `honsar/converter_bench.py` repeat a stopped analysis once at reltol 1e-4 with steps of at most 2 ns, which is another step history, and print that they did; a run that stops twice fails. A deck run by signoff still fails on the first stop, since signoff voids any run whose log holds "Timestep too small": the repeat there gives the complete table and shows the failure, it does not pass the run.
 
 `benches/comparator_fixture.inc` and the deck of `benches/offset_equation.py` have the same pulse clock, and the comparator session's own repeat at reltol 1e-4 ("ngspice now and then gives up at a clock edge") is likely this stop. If you change the step settings of a bench with a pulse clock, run it at all three corners, since the stop depends on the step history and not on the tolerance. The mend of the converter's stop at its source is still open: rerun the saved deck of the tt record up to 302.1975 us with each timed source in turn (the reset ramp, the bridges' edges, the co-simulation's delay) given other times, and see which one moves the stop.
+
+## A lead not yet tried
+
+Besides the pulse clock, one source in the converter decks plants breakpoints of its own: the co-simulation `d_cosim`. When the logic's output comes more than the model's `delay` (1 ns by default, none set here) before the end of the step in which ngspice reports it, the code model cuts the step with a temporary breakpoint, and where that breakpoint is refused as too early it walks forward in small increments until one is taken, which can put it just after the last accepted point. That was read in the code model's source, not seen in these runs (its trace messages are compiled out), and no run with a `delay` above the largest step (10 ns) has been made. Such a run moves every output of the logic later by that delay, so it changes the aperture and the DAC's settling window, and a stop that comes and goes with the step history would need all three corners and more than one record to judge.
