@@ -125,7 +125,6 @@ quick: all
 # Convert a sine at typical on transistors
 sine: all
 	signoff sim signoff/honsar.toml adc_run --corner tt
-	$(PYTHON) -m honsar.conversion build/signoff/honsar.sim.adc_run/spec/adc_run/tt/adc_run.dat
 
 # Measure the latch-up and wide-metal rules on every drawn cell
 .PHONY: kit-rules
@@ -149,29 +148,16 @@ trim-temperatures: all
 
 # Convert 64 consecutive conversions of a sine at every corner
 # Outside CI, two corners at a time; record the codes and SNDR in doc/long_record.md. The run's configuration,
-# written here, is the converter's with the long-record deck added, so the deck runs on the converter's cells.
+# written here, is the converter's with the long record added, so it runs on the converter's cells.
 .PHONY: long-record
 LONG_RECORD := build/long_record
-LONG_RECORD_SNDR := from sys import argv; from honsar.conversion import DATA_BITS, conversions; \
-    from honsar.model import sndr_db; from honsar.waveforms import read_table; \
-    columns = ["time", "input_difference", "v(sample)", "v(eoc)"] + [f"v(d{bit})" for bit in range(DATA_BITS)]; \
-    codes = conversions(read_table(argv[1], columns), 0.6)[1]; \
-    print(f"sndr_db = {sndr_db(codes, 7):.2f} over {len(codes)} conversions, 7 cycles")
+LONG_RECORD_COMMAND := python3 benches/adc_run.py --conversions 64 --cycles 7 --name long_record
+LONG_RECORD_CELLS := "honsar_tgate", "honsar_vcm", "honsar_cdac_half", "honsar_comparator", "honsar_clkbuf"
 long-record: all
 	@mkdir -p $(LONG_RECORD)
-	@printf 'include = "signoff/honsar.toml"\n\n[[bench]]\nname = "long_record"\ndeck = "benches/long_record.sp"\nminutes = 90\n' \
-	    >$(LONG_RECORD)/long_record.toml
-	@status=0; \
-	signoff sim $(LONG_RECORD)/long_record.toml long_record --corner tt,slow_cold,fast_hot -j 2 --out $(LONG_RECORD)/run \
-	    || status=1; \
-	for corner in tt slow_cold fast_hot; do \
-	    table=$(LONG_RECORD)/run/spec/long_record/$$corner/long_record.dat; \
-	    echo "long record at $$corner"; \
-	    if [ ! -f $$table ]; then echo "no table at $$corner"; status=1; continue; fi; \
-	    $(PYTHON) -m honsar.conversion $$table || status=1; \
-	    $(PYTHON) -c '$(LONG_RECORD_SNDR)' $$table || status=1; \
-	done; \
-	exit $$status
+	@printf 'include = "signoff/honsar.toml"\n\n[[bench]]\nname = "long_record"\ncommand = "%s"\ncell = [%s]\nminutes = 90\n' \
+	    '$(LONG_RECORD_COMMAND)' '$(LONG_RECORD_CELLS)' >$(LONG_RECORD)/long_record.toml
+	signoff sim $(LONG_RECORD)/long_record.toml long_record --corner tt,slow_cold,fast_hot -j 2 --out $(LONG_RECORD)/run
 
 # Own extraction of the DAC half
 # Magic gives TopMetal1 over a MIM a capacitance to the substrate that the chip does not have; the script

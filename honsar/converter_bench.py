@@ -4,7 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from honsar.comparator_bench import LARGEST_STEP_S, RELTOL, ROOT, STRICT_RELTOL, comparator_levels, environment
+from honsar.comparator_bench import LARGEST_STEP_S, RELTOL, ROOT, comparator_levels, environment
 from honsar.conversion import LSB_V, PERIOD_S
 from honsar.waveforms import MeasurementError
 
@@ -14,11 +14,11 @@ FIRST_TRACK_S = 10e-9 + 3.5 * PERIOD_S
 
 # Tolerance and steps
 # Against reltol 1e-4 and 2 ns steps, the eight codes at tt (extracted comparator) came out the same with
-# reltol 1e-3 and steps of up to 10 ns, in a third of the time. A stopped analysis is repeated once at the
-# strict setting.
+# reltol 1e-3 and steps of up to 10 ns, in a third of the time. A stopped analysis is repeated once with steps
+# of at most 2 ns at the same reltol: with the drawn DAC the converter's operating point fails at reltol 1e-4.
 STRICT_LARGEST_STEP_S = 2e-9
 
-DECK = """Honsar whole converter, eight held inputs
+DECK = """Honsar whole converter, {title}
 .include {header}
 .option reltol={reltol:g}
 .include {netlist}
@@ -30,19 +30,31 @@ DECK = """Honsar whole converter, eight held inputs
 .include {root}/benches/adc_source.inc
 {bridges}
 
-* Differential input about 0.45 V, one level a conversion
-vinputp input_sourcep 0 pwl({positive})
-vinputn input_sourcen 0 pwl({negative})
+{inputs}
 
 .control
 tran 2n {stop:.6g} 0 {largest_step:g}
 set wr_singlescale
 set wr_vecnames
 let input_difference = v(input_sourcep) - v(input_sourcen)
-wrdata held.dat input_difference v(sample) v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+wrdata {name}.dat input_difference v(sample) v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(vavdd) i(vreference_sense)
 .endc
 .end
 """
+
+# Held inputs, one level a conversion
+HELD_INPUTS = """* Differential input about 0.45 V, one level a conversion
+vinputp input_sourcep 0 pwl({positive})
+vinputn input_sourcen 0 pwl({negative})"""
+
+# Sine input
+SINE_INPUTS = """.param amplitude={amplitude:g}
+.param frequency={frequency:g}
+.include {root}/benches/adc_sine.inc"""
+
+# Sine record
+# Conversions start after four clock periods and the record ends two periods after the last.
+SINE_START_S = 4 * PERIOD_S
 
 
 # Signs of a failed run in ngspice's log
@@ -70,30 +82,51 @@ def stepped_levels(levels_v, edge_s=1e-9):
 
 def run_held_inputs(folder, levels_v, code):
     """Convert each level once, in consecutive conversions at 200 kS/s. Returns the table's path."""
+    positive, negative = stepped_levels(levels_v)
+    stop = FIRST_TRACK_S + 16 * PERIOD_S * len(levels_v) + PERIOD_S
+    inputs = HELD_INPUTS.format(positive=positive, negative=negative)
+    return run_converter(folder, "held", "eight held inputs", inputs, stop, code)
+
+
+def sine_stop(conversions):
+    return SINE_START_S + 16 * PERIOD_S * conversions + 2 * PERIOD_S
+
+
+def run_sine(folder, name, conversions, code, amplitude_v, frequency_hz):
+    """Convert a differential sine in consecutive conversions at 200 kS/s. Returns the table's path."""
+    inputs = SINE_INPUTS.format(amplitude=amplitude_v, frequency=frequency_hz, root=ROOT)
+    return run_converter(folder, name, f"{conversions} conversions of a sine", inputs, sine_stop(conversions), code)
+
+
+def run_converter(folder, name, title, inputs, stop, code):
+    """Run the whole converter with the SAR logic co-simulated, up to stop. Returns the table's path.
+
+    A stopped analysis is repeated once, in a new ngspice, with shorter steps. A co-simulated logic can't
+    be started twice in one ngspice, so the repeat can't stay in the deck.
+    """
     folder = Path(folder)
     vvp = folder / "honsar_sar_cosim.vvp"
     vvp.unlink(missing_ok=True)
     vvp.symlink_to(ROOT / "build" / "rtl" / "honsar_sar_cosim.vvp")
     # ngspice lowers the case of a path in sim_args, so the shell is linked here under a plain name.
     bridges = (ROOT / "benches" / "adc_bridges.inc").read_text().replace("$ROOT/build/rtl/honsar_sar_cosim.vvp", "./honsar_sar_cosim.vvp")
-    positive, negative = stepped_levels(levels_v)
-    stop = FIRST_TRACK_S + 16 * PERIOD_S * len(levels_v) + PERIOD_S
     netlist = environment("SIGNOFF_NETLIST")
-    settings = dict(header=environment("SIGNOFF_HEADER"), netlist=netlist, levels=comparator_levels(netlist), root=ROOT,
-                    period=PERIOD_S, code=code, bridges=bridges, positive=positive, negative=negative, stop=stop)
+    settings = dict(title=title, name=name, header=environment("SIGNOFF_HEADER"), netlist=netlist,
+                    levels=comparator_levels(netlist), root=ROOT, period=PERIOD_S, code=code, bridges=bridges,
+                    inputs=inputs, stop=stop)
 
-    # Convert, and repeat a stopped analysis once at the strict setting
+    # Convert, and repeat a stopped analysis once with shorter steps
     # The first log is kept beside the second, and the table is written only by an analysis that finished.
-    failure = run_deck(folder, "held", DECK.format(reltol=RELTOL, largest_step=LARGEST_STEP_S, **settings))
+    failure = run_deck(folder, name, DECK.format(reltol=RELTOL, largest_step=LARGEST_STEP_S, **settings))
     if failure:
-        print(f"converter: the held-input run at reltol {RELTOL:g} failed ({failure}); repeated at reltol "
-              f"{STRICT_RELTOL:g} with steps of at most {STRICT_LARGEST_STEP_S * 1e9:g} ns", flush=True)
-        (folder / "held.log").replace(folder / "held_first.log")
-        failure = run_deck(folder, "held", DECK.format(reltol=STRICT_RELTOL, largest_step=STRICT_LARGEST_STEP_S, **settings))
+        print(f"converter: the {title} failed ({failure}); repeated in a new ngspice with steps of at most "
+              f"{STRICT_LARGEST_STEP_S * 1e9:g} ns", flush=True)
+        (folder / f"{name}.log").replace(folder / f"{name}_first.log")
+        failure = run_deck(folder, name, DECK.format(reltol=RELTOL, largest_step=STRICT_LARGEST_STEP_S, **settings))
         if failure:
-            raise MeasurementError(f"the converter run failed twice ({failure}); see {folder / 'held_first.log'} "
-                                   f"and {folder / 'held.log'}")
-    return folder / "held.dat"
+            raise MeasurementError(f"the converter run failed twice ({failure}); see {folder / f'{name}_first.log'} "
+                                   f"and {folder / f'{name}.log'}")
+    return folder / f"{name}.dat"
 
 
 def run_deck(folder, name, text):

@@ -1,0 +1,68 @@
+"""Honsar whole converter on consecutive conversions of a sine"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from honsar import conversion  # noqa: E402
+from honsar.converter_bench import SINE_START_S, run_sine, sine_stop  # noqa: E402
+from honsar.model import sndr_db  # noqa: E402
+from honsar.waveforms import MeasurementError, read_table  # noqa: E402
+
+# Logic threshold of the table's digital outputs
+THRESHOLD_V = 0.6
+
+
+def average(time, values, start, stop):
+    """Time average over [start, stop], by the trapezoid rule as ngspice's meas avg."""
+    inside = (time >= start) & (time <= stop)
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Consecutive conversions of a sine on transistors")
+    parser.add_argument("--conversions", type=int, default=8)
+    parser.add_argument("--name", default="adc_run", help="name of the deck, its log and its table")
+    parser.add_argument("--amplitude", type=float, default=0.85, help="differential peak, V (0.5 dB below full scale)")
+    parser.add_argument("--frequency", type=float, default=21.875e3, help="Hz; 7 cycles in 64 conversions")
+    parser.add_argument("--code", type=int, default=15, help="trim code")
+    parser.add_argument("--cycles", type=int, help="sine cycles in the record; prints sndr_db when given")
+    arguments = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    name = arguments.name
+
+    try:
+        # Convert
+        print(f"{name}: {arguments.conversions} conversions at trim code {arguments.code}", flush=True)
+        table = run_sine(folder, name, arguments.conversions, arguments.code, arguments.amplitude, arguments.frequency)
+
+        # Codes and errors
+        errors = conversion.report(table, THRESHOLD_V, fit=True)
+        if len(errors) != arguments.conversions:
+            raise MeasurementError(f"{len(errors)} conversions in the table, not {arguments.conversions}")
+        if arguments.cycles:
+            columns = ["time", "input_difference", "v(sample)", "v(eoc)"] + [f"v(d{bit})" for bit in range(conversion.DATA_BITS)]
+            codes = conversion.conversions(read_table(table, columns), THRESHOLD_V)[1]
+            print(f"sndr_db = {sndr_db(codes, arguments.cycles):.2f}")
+
+        # Supply currents over the record
+        currents = read_table(table, ["time", "i(vavdd)", "i(vreference_sense)"])
+        start, stop = SINE_START_S, sine_stop(arguments.conversions)
+        avdd = average(currents["time"], currents["i(vavdd)"], start, stop)
+        reference = average(currents["time"], currents["i(vreference_sense)"], start, stop)
+        print(f"avdd_current = {avdd:.6g}")
+        print(f"reference_current = {reference:.6g}")
+        print(f"analog_ua = {-1e6 * avdd + 1e6 * reference:.5g}")
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -92,7 +92,7 @@ Each bench of `signoff/honsar.toml` runs at tt, slow_cold and fast_hot unless a 
 
 Each drawn cell's own configuration judges that cell alone: DRC in the kit's deck, LVS, extraction, and its locked row at the three corners. Its bench reads the cell's neighbours from their own netlists under `build/`, as the comparator's reads the clock buffer's.
 
-The comparator benches run ngspice at a relative tolerance of 1e-3 with steps of up to 10 ns, against the configuration's 1e-4. On the extracted comparator this gave the same decisions of an offset staircase and the same eight codes of `adc_dc` at tt in a half and a third of the time. Where ngspice gives up an analysis at that tolerance, the comparator session repeats it whole at 1e-4 and says so in its output. The converter decks (`adc_run`, `long_record`) and the held-input run of `adc_dc` do the same: a stopped analysis is repeated once at 1e-4 with steps of at most 2 ns and announced, and a second stop fails the run. signoff still fails a deck run whose log holds "Timestep too small", so there the repeat only gives the whole table of a run that failed.
+The comparator benches run ngspice at a relative tolerance of 1e-3 with steps of up to 10 ns, against the configuration's 1e-4. On the extracted comparator this gave the same decisions of an offset staircase and the same eight codes of `adc_dc` at tt in a half and a third of the time. Where ngspice gives up an analysis at that tolerance, the comparator session repeats it whole at 1e-4 and says so in its output. The converter runs (`adc_run`, the long record and the held inputs of `adc_dc`, all through `honsar/converter_bench.py`) repeat a stopped analysis once in a new ngspice with steps of at most 2 ns at the same tolerance, announce it, keep the first log beside the second, and fail on a second stop. The repeat can't stay in the deck, since the co-simulated logic can't be started twice in one ngspice, nor go to 1e-4, where the converter's operating point fails since the DAC was drawn (doc/notes/cosim_repeat_in_deck.md).
 
 ## Layout
 
