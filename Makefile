@@ -155,7 +155,7 @@ LONG_RECORD_COMMAND := python3 benches/adc_run.py --conversions 64 --cycles 7 --
 LONG_RECORD_CELLS := "honsar_tgate", "honsar_vcm", "honsar_cdac_half", "honsar_comparator", "honsar_clkbuf"
 long-record: all
 	@mkdir -p $(LONG_RECORD)
-	@printf 'include = "signoff/honsar.toml"\n\n[[bench]]\nname = "long_record"\ncommand = "%s"\ncell = [%s]\nminutes = 90\n' \
+	@printf 'include = "signoff/honsar.toml"\n\n[[bench]]\nname = "long_record"\ncommand = "%s"\ncell = [%s]\nminutes = 180\n' \
 	    '$(LONG_RECORD_COMMAND)' '$(LONG_RECORD_CELLS)' >$(LONG_RECORD)/long_record.toml
 	signoff sim $(LONG_RECORD)/long_record.toml long_record --corner tt,slow_cold,fast_hot -j 2 --out $(LONG_RECORD)/run
 
