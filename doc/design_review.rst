@@ -143,8 +143,8 @@ The table gives each case, its severity, what was done about it, and the test or
    * - Q2
      - A run of 64 consecutive conversions at tt stopped after 41 with "Timestep too small" at a rising edge of the bench clock, and the converter decks had no fallback.
      - high
-     - Confirmed on ``clock_edges``, which stops the same way at slow_cold in 9 s: a pulse clock plants a breakpoint at each edge, and ngspice's time point lands a rounding error (1.6e-20 s) short of it, takes that as a step and fails to grow from it; neither tolerance, ``delmin`` nor ``minbreak`` moves it. ``clock_edges`` takes a smooth clock without breakpoints, which mends it there. In the co-simulated converter the same smooth clock stops at the first edge, and the tt stop of the long record ends on the breakpoint with a second one a rounding error after it, whose source is not found; it stays open in ``signoff/pending`` (``long_record_tt``). ``adc_run``, ``long_record`` and the held-input run of ``adc_dc`` repeat a stopped analysis once at reltol 1e-4 with steps of at most 2 ns and say so; a second stop fails, and signoff still fails a deck run that stopped once.
-     - ``make long-record``, recorded in ``doc/long_record.md`` with its codes (64 conversions at slow_cold and fast_hot, 60 at tt); ``clock_edges`` at every corner in ``signoff/honsar_clkbuf.toml``; ``doc/notes/clock_edge_timestep.md``.
+     - Not confirmed for the converter. ``clock_edges`` did stop on a pulse breakpoint a rounding error (1.6e-20 s) ahead of its time point, and takes a smooth clock there. The converter's final step of 1.25e-20 s is delmin over 8, the end of ngspice's cuts after a step whose Newton iteration fails at every size. The tt stop of the long record is deterministic: the same point and the same 172,303 accepted points with KLU, with 100 Newton iterations a step and with minbreak 1e-13, so it is neither the solver, the iteration limit nor a breakpoint within 0.1 ps; a smooth clock stops ``adc_run`` elsewhere where the logic's delay is 10 ns. Which device fails at that edge was not found; ngspice names none. The converter runs (``adc_run``, the long record, the held inputs of ``adc_dc``) now repeat a stopped analysis once in a new ngspice with steps of at most 2 ns, announce it and keep the first log; the in-deck repeat of the first fix could never run, because the co-simulated logic can't start twice in one ngspice and the operating point fails at reltol 1e-4. A second stop fails the run, and signoff still fails a run that printed the first.
+     - ``make long-record``, recorded in ``doc/long_record.md`` with its codes; ``tests/test_converter_bench.py`` (clean run, repeat and second stop); ``clock_edges`` at every corner in ``signoff/honsar_clkbuf.toml``; ``doc/notes/clock_edge_timestep.md`` and ``doc/notes/cosim_repeat_in_deck.md``.
    * - Q3
      - The trim bench sized its seeded decision noise from the preamplifier's ``.noise`` alone (0.149 mV at slow_cold, 0.178 mV at fast_hot), below the comparator's estimate with the latch.
      - medium
@@ -159,4 +159,4 @@ The table gives each case, its severity, what was done about it, and the test or
      - Clean-clone runs took 195 to 219 CPU-minutes on one machine, and the drawn cells add four configurations, their extractions and slower converter runs.
      - high
      - ``make test`` runs the six configurations side by side, and ``.ci/run`` samples the CPU time of every bench and check from ``/proc`` and prints it as a table. No sample, corner or row was dropped, and the trim bench was not cut: its counts now carry the latch's noise term as well (Q3), and the whole still fits with room to spare. The flow of the SAR logic had to be kept from inheriting the side-by-side ``make -j`` (``doc/notes/flow_make_flags.md``).
-     - ``.ci/run``, which prints its wall and CPU time and the table; the CI run of commit 926a9dc took 19 min 30 s and 136.0 CPU-minutes on 8 cores, of which the trim bench 56 and ``adc_dc`` 18; the README's bench table gives each bench's share.
+     - ``.ci/run``, which prints its wall and CPU time and the table; the CI run of commit 926a9dc took 19 min 30 s and 136.0 CPU-minutes on 8 cores, of which the trim bench 56 and ``adc_dc`` 18, and that of commit 91734dc 21 min 26 s and 135.6 CPU-minutes; the README's bench table gives each bench's share.

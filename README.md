@@ -18,7 +18,7 @@ The weak-inversion input pair is what sets the comparator apart. The loads' offs
 
 ## Results
 
-The figures below come from the CI run of commit 926a9dc (`.ci/run` on a clean clone with an empty HOME, 19 minutes 30 seconds and 136.0 CPU-minutes on 8 cores). Every analog leaf cell is drawn, and every figure that runs through one comes from its extracted netlist (C only; the DAC half from the project's own extraction, see Layout). The macro's top-level wiring stays an estimate. SNDR and DNL come from the error and noise model, whose parameters come from block runs at the same corner. Each figure names the bench and the corner that gave the worst value. `doc/datasheet.md` has every row at every corner.
+The figures below come from the CI run of commit 91734dc (`.ci/run` on a clean clone with an empty HOME, 21 minutes 26 seconds and 135.6 CPU-minutes on 8 cores). Every analog leaf cell is drawn, and every figure that runs through one comes from its extracted netlist (C only; the DAC half from the project's own extraction, see Layout). The macro's top-level wiring stays an estimate. SNDR and DNL come from the error and noise model, whose parameters come from block runs at the same corner. Each figure names the bench and the corner that gave the worst value. `doc/datasheet.md` has every row at every corner.
 
 The drawn DAC misses its gain. Its top-plate parasitic Cp reads 6.0 to 7.6 units of the 5 um unit against the 2 units that a binary DAC without a dummy needs (Cp = 2·Cu), so every DAC step is 0.39% to 0.55% short. That fails `dac_gain_error_low`, the largest code error of `adc_run` at tt (2.34 LSB against 2) and the model's SNDR at fast_hot (56.05 dB against 57, where the full-scale sine now clips). The configurations of the five drawn cells end in SIGNOFF PASS; `signoff/honsar.toml` ends in SIGNOFF OPEN, with these rows in `signoff/pending` with their analysis: a unit large enough for Cp = 2·Cu (near 10 um) breaks the tracking and supply current rows, so the way on is a smaller Cp outside the DAC or a DAC whose termination is not Cp. The planted fault that narrows the T-switch's outer NMOS aims at `sndr`, which now misses without it, so signoff counts it as catching nothing and it is listed there too; it moved `sndr` at slow_cold from 57.87 dB to 56.32 dB.
 
@@ -30,7 +30,7 @@ The drawn DAC misses its gain. Its top-plate parasitic Cp reads 6.0 to 7.6 units
 | Largest code error, eight held inputs, trimmed at the corner | ≤ 2 LSB | 2 LSB | `adc_dc`, every corner |
 | Largest difference of the model's codes from the transistors' for those inputs | ≤ 1 LSB | 0 LSB | `adc_dc`, every corner |
 | SNDR, full-scale 10 kHz sine, fixed-seed mismatch, noise on (model) | ≥ 57 dB | 56.05 dB, missed (57.22 dB at tt, 57.87 dB at slow_cold) | `model`, fast_hot |
-| Largest DNL (model, stretch) | ≤ 0.5 LSB | 0.223 LSB | `model`, fast_hot |
+| Largest DNL (model, stretch) | ≤ 0.5 LSB | 0.231 LSB | `model`, fast_hot |
 | Model's tracking harmonics against both T-switches on transistors | within 20% | 0.45% (0.2425 against 0.2414 mV) | `model`, slow_cold |
 | DAC bit-8 step against vref/2 | within ±0.05% | -0.547% to -0.387%, missed | `dac_step`, slow_cold and tt |
 | Largest bit weight error of the drawn DAC half | ≤ 0.25 LSB | 0.063 LSB | `dac_weights`, slow_cold, in `honsar_cdac_half.toml` |
@@ -67,24 +67,24 @@ Each bench of `signoff/honsar.toml` runs at tt, slow_cold and fast_hot unless a 
 | Configuration | Bench | What it runs | Rows | CPU-minutes |
 |---|---|---|---|---|
 | `honsar` | `switch` | T-switch, divider and DAC: R_on sweep, droop, switch-off steps, bit-8 settling | `switch_on_resistance`, `switch_hold_error`, `switch_full_scale_droop`, `dac_settling` | 0.9 |
-| `honsar` | `tracking` | both T-switches tracking a full-scale 10 kHz sine onto the DAC | `tracking_harmonics` | 2.8 |
-| `honsar` | `dac_step` | bit-8 step on the held top plates | `dac_gain_error_low`, `dac_gain_error_high` | 1.4 |
+| `honsar` | `tracking` | both T-switches tracking a full-scale 10 kHz sine onto the DAC | `tracking_harmonics` | 2.6 |
+| `honsar` | `dac_step` | bit-8 step on the held top plates | `dac_gain_error_low`, `dac_gain_error_high` | 1.2 |
 | `honsar` | `preamp_op` | preamplifier and trim DAC cells: operating point, gain, trim step and span, tail over the supply | `preamp_*`, `latch_overdrive`, `trim_span`, `trim_step` | 0.3 |
 | `honsar` | `latch_speed` | clock buffer, StrongARM and SR latch cells | `latch_resolve`, `latch_decisions`, `latch_reset` | 0.6 |
-| `honsar` | `comparator_offset` | one staircase a sample, -10 mV to +10 mV, in 0.5 mV steps within 5 mV and 1 mV steps beyond | `offset_sigma` (40 samples at tt) | 13.4 |
+| `honsar` | `comparator_offset` | one staircase a sample, -10 mV to +10 mV, in 0.5 mV steps within 5 mV and 1 mV steps beyond | `offset_sigma` (40 samples at tt) | 13.7 |
 | `honsar` | `comparator_speed` | trip by a coarse and a fine staircase, then ±0.9 mV about it, codes 15 and 16 | `resolve_time` | 1.3 |
-| `honsar` | `comparator_noise` | `.noise` of the comparator in reset, and of the StrongARM pair at its evaluation bias | `comparator_noise` | 2.5 |
-| `honsar` | `trim_codes` | clocked trip at codes 0, 7, 8, 15, 16, 23, 24 and 31 | `trim_carry_low`, `trim_carry_high` | 4.2 |
-| `honsar` | `trim` | noise estimate, production trim procedure, then the residual from one staircase about the procedure's estimate | `trim_residual` (40 samples at slow_cold), `trim_residual_nominal` | 56.2 |
-| `honsar` | `adc_run` | whole converter, eight consecutive conversions of a sine | `function_typical`, `supply_current` (tt) | 4.2 |
-| `honsar` | `adc_dc` | trim search, eight held inputs in consecutive conversions, and the model with noise off on its own runs | `dc_accuracy`, `model_agreement` | 17.6 |
-| `honsar` | `model` | bit steps of the DAC, switch and comparator runs, then the error and noise model on 8192 conversions of a sine | `sndr`, `dnl`, `model_tracking` (slow_cold) | 2.8 |
-| `honsar` | `offset_equation` | operating point, 200 copies each of the input device and the load, 20 StrongARM and SR latches | `offset_predicted` (2 samples at tt) | 1.3 |
-| `honsar` | `sar_flow` | the stock OpenROAD flow on the SAR logic, and a gate-level activity run for its power | `logic_setup_slack`, `logic_hold_slack`, `logic_violations`, `logic_power` | 0.8 (sampled; its short tool runs fall between samples) |
+| `honsar` | `comparator_noise` | `.noise` of the comparator in reset, and of the StrongARM pair at its evaluation bias | `comparator_noise` | 2.6 |
+| `honsar` | `trim_codes` | clocked trip at codes 0, 7, 8, 15, 16, 23, 24 and 31 | `trim_carry_low`, `trim_carry_high` | 4.6 |
+| `honsar` | `trim` | noise estimate, production trim procedure, then the residual from one staircase about the procedure's estimate | `trim_residual` (40 samples at slow_cold), `trim_residual_nominal` | 54.7 |
+| `honsar` | `adc_run` | whole converter, eight consecutive conversions of a sine | `function_typical`, `supply_current` (tt) | 4.0 |
+| `honsar` | `adc_dc` | trim search, eight held inputs in consecutive conversions, and the model with noise off on its own runs | `dc_accuracy`, `model_agreement` | 17.9 |
+| `honsar` | `model` | bit steps of the DAC, switch and comparator runs, then the error and noise model on 8192 conversions of a sine | `sndr`, `dnl`, `model_tracking` (slow_cold) | 3.2 |
+| `honsar` | `offset_equation` | operating point, 200 copies each of the input device and the load, 20 StrongARM and SR latches | `offset_predicted` (2 samples at tt) | 1.1 |
+| `honsar` | `sar_flow` | the stock OpenROAD flow on the SAR logic, and a gate-level activity run for its power | `logic_setup_slack`, `logic_hold_slack`, `logic_violations`, `logic_power` | 0.9 (sampled; its short tool runs fall between samples) |
 | `honsar` | `sar_logic` | self-checking logic bench and reset test in Icarus | `logic_bench`, `logic_reset` | under 0.1 |
-| `honsar` | planted faults | the T-switch's two faults and the logic's, each rerun at every corner of its row | | 5.0 |
-| `honsar_comparator` | `comparator_speed` | as above, the comparator alone | `resolve_time` | 1.5 |
-| `honsar_cdac_half` | `dac_weights` | a step of each bit of the extracted half, loaded by the rest of its side, the switches and the comparator | `dac_weight_error` | 4.5 |
+| `honsar` | planted faults | the T-switch's two faults and the logic's, each rerun at every corner of its row | | 5.4 |
+| `honsar_comparator` | `comparator_speed` | as above, the comparator alone | `resolve_time` | 1.6 |
+| `honsar_cdac_half` | `dac_weights` | a step of each bit of the extracted half, loaded by the rest of its side, the switches and the comparator | `dac_weight_error` | 4.4 |
 | `honsar_tgate` | `tracking` | as above, with the extracted T-switch | `tgate_tracking_harmonics` | 2.6 |
 | `honsar_vcm` | `vcm_load` | both T-switches sampling a full-scale sine at 200 kS/s, vcm read at the sampling instants | `vcm_error` | 2.9 |
 | `honsar_clkbuf` | `clock_edges` | the buffered clocks loaded by the comparator and the logic's clock buffer input | `clock_edge` | 4.0 |

@@ -24,7 +24,9 @@ ngspice marches at its largest step (20 ps here) from the clock's previous break
 | clock delay 10 ns to 10.0037 ns | passes, by chance of the step history |
 | smooth clock without breakpoints (below) | passes |
 
-The converter meets a stop of the same look in the current tree. The long record at tt (`make long-record`) stopped after 60 conversions at 302.1975 us, the start of a rising edge, with a step of 1.25e-20 s and "cause unrecorded". Its saved points, rerun from the same deck and netlists, end differently from the `clock_edges` case:
+## The converter's stop
+
+The converter meets a stop of the same look, but of another cause. The long record at tt (`make long-record`) stops after 60 conversions at 302.1975 us, the start of a rising edge, with a step of 1.25e-20 s and "cause unrecorded". Its last saved points:
 
 | Time point (s) | Step before it (s) |
 |---|---|
@@ -32,16 +34,24 @@ The converter meets a stop of the same look in the current tree. The long record
 | 3.02188016181670696e-04 | 1.0e-08 |
 | 3.02197499999999988e-04 (the edge) | 9.484e-09 |
 
-The last point lies on the breakpoint itself, within a rounding error, reached by a step cut to it. After a breakpoint ngspice limits the next step to a tenth of the gap to the following breakpoint, so a step of 1e-20 s there means a second breakpoint a rounding error after the edge. Which source plants it (the clock's own second computation of that edge, or an event of the co-simulation) was not found in the time; the clock's edge of `clock_edges` and this one share the pulse source and its breakpoints, and neither changes with the tolerance.
+The last point lies on the clock's breakpoint, reached by a step cut to it. The final step is not a gap between two breakpoints: 1.25e-20 s is delmin over 8, where delmin is 1e-11 of the largest step (10 ns). ngspice cuts a step whose Newton iteration fails by 8, tries once more at delmin, and gives up at the next cut, so every step from the first one after the edge down to 1e-19 s failed to converge. The review's 41 conversions at 208.4475 us ended with the same figure.
 
-## Fix so far
+The first step after the edge was run again with one setting changed at a time, on the deck and netlists of the stopped record (about 30 minutes a run, one core each):
+
+| Change | Result |
+|---|---|
+| none | stops at 302.1975 us after 172,303 accepted points |
+| KLU in place of Sparse 1.3 | stops at the same point |
+| `itl4=100` in place of 10 Newton iterations a step | the same 172,303 points, and the same stop |
+| `minbreak=1e-13` | the same points and stop, so no breakpoint or temporary breakpoint within 0.1 ps of the edge forces a short step (XSPICE builds set minbreak to 10·delmin, 1e-18 s here) |
+| steps of at most 2 ns, in a new ngspice | finishes all 64 conversions in 36 minutes (`doc/long_record.md`) |
+
+So the stop is not the solver's pivoting, the iteration limit, the tolerance (the review saw it at 1e-4 too) or a breakpoint a rounding error away. Something at that one edge makes the Newton iteration fail at every step size, and ngspice names no node or device: the compiled PSP models report none. Which device was not found in the time.
+
+A smooth clock, without breakpoints, doesn't mend it either. With it, `adc_run` at tt finished with the logic's co-simulation delay at its default (1 ns), and stopped at 35.9449 us, 3.1 ns before the clock's midpoint, with a logic delay of 10 ns, after steps of 2.01 ns and 4.03 ns and with no breakpoint near, ending at 1.25e-20 s again. That stop passed with KLU and with steps of at most 2 ns. The delay of 10 ns was the lead of the co-simulation's own breakpoints (a `delay` above the largest step keeps the co-simulation from ever cutting a step); it made things no better.
+
+## Fix
 
 `benches/clock_edges.sp` takes its clock from a smooth square wave, `vdd/2·(1 + tanh(137·sin(2π(t − 10.5 ns)/period)))`, which plants no breakpoint. Its edges take 0.8 ns from 10% to 90%, as the 1 ns ramps did, and cross half supply at the same instants.
 
-The converter decks keep the pulse clock. With the smooth clock the eight conversions of `adc_run` at tt stopped at the first rising edge at 30.63 us (step 1.25e-20 s, "cause unrecorded"), after the step control had grown to 4 ns in front of the edge, so it is no mend for the co-simulated converter. Instead `benches/adc_run.sp`, `benches/long_record.sp` and the held-input run of `honsar/converter_bench.py` repeat a stopped analysis once at reltol 1e-4 with steps of at most 2 ns, which is another step history, and print that they did; a run that stops twice fails. A deck run by signoff still fails on the first stop, since signoff voids any run whose log holds "Timestep too small": the repeat there gives the complete table and shows the failure, it does not pass the run.
-
-`benches/comparator_fixture.inc` and the deck of `benches/offset_equation.py` have the same pulse clock, and the comparator session's own repeat at reltol 1e-4 ("ngspice now and then gives up at a clock edge") is likely this stop. If you change the step settings of a bench with a pulse clock, run it at all three corners, since the stop depends on the step history and not on the tolerance. The mend of the converter's stop at its source is still open: rerun the saved deck of the tt record up to 302.1975 us with each timed source in turn (the reset ramp, the bridges' edges, the co-simulation's delay) given other times, and see which one moves the stop.
-
-## A lead not yet tried
-
-Besides the pulse clock, one source in the converter decks plants breakpoints of its own: the co-simulation `d_cosim`. When the logic's output comes more than the model's `delay` (1 ns by default, none set here) before the end of the step in which ngspice reports it, the code model cuts the step with a temporary breakpoint, and where that breakpoint is refused as too early it walks forward in small increments until one is taken, which can put it just after the last accepted point. That was read in the code model's source, not seen in these runs (its trace messages are compiled out), and no run with a `delay` above the largest step (10 ns) has been made. Such a run moves every output of the logic later by that delay, so it changes the aperture and the DAC's settling window, and a stop that comes and goes with the step history would need all three corners and more than one record to judge.
+The converter runs keep the pulse clock and repeat a stopped analysis in a new ngspice with steps of at most 2 ns (note "The converter decks' repeat could not run"): the 10 ns logic delay case above then finished `adc_run` at tt, and the long record's repeat is in `doc/long_record.md`. Under signoff a converter run that stopped once still fails, since signoff voids a run that printed the stop. `benches/comparator_fixture.inc` and the deck of `benches/offset_equation.py` have the same pulse clock, and the comparator session's own repeat at reltol 1e-4 ("ngspice now and then gives up at a clock edge") is likely this stop. If you change the step settings of a bench with a pulse clock, run it at all three corners, since the stop depends on the step history.
