@@ -7,21 +7,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import numpy as np  # noqa: E402
-
 from honsar import conversion  # noqa: E402
 from honsar.converter_bench import SINE_START_S, run_sine, sine_stop  # noqa: E402
 from honsar.model import sndr_db  # noqa: E402
-from honsar.waveforms import MeasurementError, read_table  # noqa: E402
+from honsar.waveforms import MeasurementError, read_table, window_average  # noqa: E402
 
 # Logic threshold of the table's digital outputs
 THRESHOLD_V = 0.6
-
-
-def average(time, values, start, stop):
-    """Time average over [start, stop], by the trapezoid rule as ngspice's meas avg."""
-    inside = (time >= start) & (time <= stop)
-    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
 def main(argv=None):
@@ -42,19 +34,18 @@ def main(argv=None):
         table = run_sine(folder, name, arguments.conversions, arguments.code, arguments.amplitude, arguments.frequency)
 
         # Codes and errors
-        errors = conversion.report(table, THRESHOLD_V, fit=True)
+        # The table runs to tens of megabytes, so it is read once for codes and currents alike.
+        record = read_table(table, conversion.COLUMNS + ["i(vavdd)", "i(vreference_sense)"])
+        errors, codes = conversion.report_table(record, THRESHOLD_V, fit=True)
         if len(errors) != arguments.conversions:
             raise MeasurementError(f"{len(errors)} conversions in the table, not {arguments.conversions}")
         if arguments.cycles:
-            columns = ["time", "input_difference", "v(sample)", "v(eoc)"] + [f"v(d{bit})" for bit in range(conversion.DATA_BITS)]
-            codes = conversion.conversions(read_table(table, columns), THRESHOLD_V)[1]
             print(f"sndr_db = {sndr_db(codes, arguments.cycles):.2f}")
 
         # Supply currents over the record
-        currents = read_table(table, ["time", "i(vavdd)", "i(vreference_sense)"])
         start, stop = SINE_START_S, sine_stop(arguments.conversions)
-        avdd = average(currents["time"], currents["i(vavdd)"], start, stop)
-        reference = average(currents["time"], currents["i(vreference_sense)"], start, stop)
+        avdd = window_average(record["time"], record["i(vavdd)"], start, stop)
+        reference = window_average(record["time"], record["i(vreference_sense)"], start, stop)
         print(f"avdd_current = {avdd:.6g}")
         print(f"reference_current = {reference:.6g}")
         print(f"analog_ua = {-1e6 * avdd + 1e6 * reference:.5g}")

@@ -6,7 +6,7 @@ import numpy as np
 
 from honsar.comparator_bench import environment
 from honsar.ngspice import Session
-from honsar.waveforms import MeasurementError, crossings, read_table
+from honsar.waveforms import MeasurementError, crossings, read_table, trapezoid, window_average
 
 # How the estimate is made
 # ngspice's devices are silent in transient and it has no periodic noise analysis, so both terms come
@@ -62,12 +62,6 @@ hsensen middle 0 vdrainn -1
 """
 
 
-def trapezoid(values, points):
-    """Integral of sampled values over their points, by the trapezoid rule."""
-    values, points = np.asarray(values, dtype=float), np.asarray(points, dtype=float)
-    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
-
-
 def integration_windows(table, vdd):
     """(integration times, mean gate voltages) of each evaluation after the first.
 
@@ -89,11 +83,8 @@ def integration_windows(table, vdd):
         if not len(after):
             raise MeasurementError(f"the StrongARM outputs do not fall after the clock edge at {edge * 1e9:.2f} ns")
         end = after[0]
-        inside = (time >= edge) & (time <= end)
-        if np.count_nonzero(inside) < 2:
-            raise MeasurementError(f"fewer than two points in the window at {edge * 1e9:.2f} ns")
         windows.append(end - edge)
-        gates.append(trapezoid(gate_common[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+        gates.append(window_average(time, gate_common, edge, end))
     return np.array(windows), np.array(gates)
 
 

@@ -64,8 +64,16 @@ def fit_delay(time, difference_v, instants, codes, longest_s=300e-9, step_s=0.5e
     return float(delays[int(np.argmin(spreads))])
 
 
+# Columns of a converter bench's table
+COLUMNS = ["time", "input_difference", "v(sample)", "v(eoc)", *[f"v(d{bit})" for bit in range(DATA_BITS)]]
+
+
 def report(path, threshold_v, fit):
-    table = read_table(path, ["time", "input_difference", "v(sample)", "v(eoc)", *[f"v(d{bit})" for bit in range(DATA_BITS)]])
+    return report_table(read_table(path, COLUMNS), threshold_v, fit)[0]
+
+
+def report_table(table, threshold_v, fit):
+    """Print every conversion with its error against the ideal code. Returns (errors, codes)."""
     instants, codes = conversions(table, threshold_v)
     delay = fit_delay(table["time"], table["input_difference"], instants, codes) if fit else 0.0
     differences = np.interp(instants - delay, table["time"], table["input_difference"])
@@ -77,7 +85,7 @@ def report(path, threshold_v, fit):
     print(f"conversions = {len(codes)}")
     print(f"aperture_delay_ns = {delay * 1e9:.2f}")
     print(f"error_lsb = {np.max(np.abs(errors)):.4f}")
-    return errors
+    return errors, codes
 
 
 def main(argv=None):

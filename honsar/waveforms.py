@@ -64,3 +64,18 @@ def value_after(time, signal, instant):
     if not time[0] <= instant <= time[-1] or math.isnan(instant):
         raise MeasurementError(f"{instant:.4g} s is outside the record, {time[0]:.4g} s to {time[-1]:.4g} s")
     return float(np.interp(instant, time, signal))
+
+
+def trapezoid(values, points):
+    """Integral of sampled values over their points, by the trapezoid rule."""
+    values, points = np.asarray(values, dtype=float), np.asarray(points, dtype=float)
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+
+
+def window_average(time, signal, start, end):
+    """Mean of the signal over the saved points from start to end, by the trapezoid rule as ngspice's meas avg."""
+    time, signal = np.asarray(time, dtype=float), np.asarray(signal, dtype=float)
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two points from {start * 1e9:.2f} ns to {end * 1e9:.2f} ns")
+    return trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0])
