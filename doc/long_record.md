@@ -14,7 +14,7 @@ It runs two corners at a time, about 35 minutes a corner on one core each. For e
 
 ## Results
 
-The runs of `make long-record` on 26 December 2026, slow_cold and fast_hot on the tree of commit b0f8aa6 and tt on commit 91734dc (the same benches, with three hours for the bench in place of 90 minutes, which had cut the first tt repeat short).
+The runs of `make long-record` on 26 December 2026, slow_cold and fast_hot on the tree of commit b0f8aa6 and tt on commit 91734dc (the same benches, with three hours for the bench in place of 90 minutes, which had cut the first tt repeat short: note "The long record's tt repeat was cut off").
 
 | Corner | Conversions | SNDR, noise off | Largest code error | Aperture delay | Run |
 |---|---|---|---|---|---|
