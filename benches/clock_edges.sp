@@ -36,8 +36,11 @@ cwire_comp clk_comp 0 9f
 clogic clk_logic 0 4.34f
 
 .control
+* Steps of at most 200 ps
+* The edges set their own steps. Against 20 ps, the slowest edge read 0.1698 ns against 0.1656 ns at slow_cold
+* and 0.1139 ns against 0.1136 ns at fast_hot, a little slower, in an eighth of the time.
 let stop = 3.5 * 312.5e-9
-tran 10p $&stop 0 20p
+tran 10p $&stop 0 200p
 
 * Thresholds from the supply
 let supply = v(avdd)[1]

@@ -13,15 +13,14 @@ CODES = (15, 16)
 SWING_V = 0.9e-3
 
 # Trip search
-# The trip at codes 15 and 16 lies within about a step of zero; a coarse staircase brackets it and a
-# fine one of 0.1 mV reads it.
-SEARCH = {"half_span_v": 1.5e-3, "coarse_step_v": 0.5e-3, "fine_step_v": 0.1e-3}
+# The trip at codes 15 and 16 lies within about a step of zero; a bisection reads it to 0.1 mV.
+SEARCH = {"half_span_v": 1.6e-3, "resolution_v": 0.1e-3}
 
 
 def measure(comparator):
     worst = 0.0
     for code in CODES:
-        print(f"comparator_speed: staircases at trim code {code}", flush=True)
+        print(f"comparator_speed: trip search at trim code {code}", flush=True)
         trip = find_trip(comparator, code, 0.0, **SEARCH)
         print(f"comparator_speed: trip point {trip * 1e3:+.3f} mV, inputs {SWING_V * 1e3:.1f} mV either side", flush=True)
         times = comparator.resolve(trip, SWING_V, code)

@@ -5,6 +5,8 @@ Honsar DAC half bit weights on the held top plates, with the rest of the side, t
 * the falling and the rising step cancels the top plate's droop and the direction of Cp to first order.
 .param period=312.5n
 .param trim_code=15
+* Gain code 0: every driver stays on, and each bit's weight holds its gain units as they switch
+.param gain_code=0
 .param hold_start=1.6u
 .param first_edge={10n+6*period}
 .param first_toggle={first_edge+115n}
@@ -16,6 +18,7 @@ Honsar DAC half bit weights on the held top plates, with the rest of the side, t
 
 .include macro_cells.inc
 .include adc_source.inc
+.include track_from_sample.inc
 
 * Inputs at the common mode
 vinputp input_sourcep 0 0.45

@@ -11,7 +11,9 @@ module honsar_sar_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       comp;
+    logic [3:0] gain = 4'd0;
     logic       sample;
+    logic [3:0] track;
     logic [8:0] pa, pb, na, nb;
     logic [9:0] data;
     logic       eoc;
@@ -20,8 +22,10 @@ module honsar_sar_tb;
     int failures = 0;
     int unknown_outputs = 0;
     int conversions_checked = 0;
+    logic [15:0] gain_codes_tracked = '0;
+    bit edge_checks = 1'b0;
 
-    honsar_sar dut (.clk(clk), .rst_n(rst_n), .comp(comp), .sample(sample),
+    honsar_sar dut (.clk(clk), .rst_n(rst_n), .comp(comp), .gain(gain), .sample(sample), .track(track),
                     .pa(pa), .pb(pb), .na(na), .nb(nb), .data(data), .eoc(eoc));
 
     always #(PeriodNs / 2) clk = ~clk;
@@ -78,12 +82,30 @@ module honsar_sar_tb;
         end
     end
 
+    // Step the gain code once a conversion
+    // The code is static on the chip, so it changes only as sample falls, and the 200 conversions
+    // visit every code.
+    always @(negedge sample) gain = gain + 4'd1;
+
+    // Check the gain units' track outputs after every clock edge
+    // Each track bit rises and falls with sample, where its gain bit is set.
+    always @(clk) begin
+        #1;
+        if (edge_checks) begin
+            if (track !== ({4{sample}} & gain)) begin
+                failures++;
+                $display("sar_logic: track %b with sample %b and gain %b at %t", track, sample, gain, $time);
+            end
+            if (rst_n && sample === 1'b1) gain_codes_tracked[gain] = 1'b1;
+        end
+    end
+
     // Reset test
     // Every output must be known one period after reset is asserted, from any start.
     task automatic check_known(string when);
-        if ((^{sample, pa, pb, na, nb, data, eoc}) === 1'bx) begin
+        if ((^{sample, track, pa, pb, na, nb, data, eoc}) === 1'bx) begin
             unknown_outputs++;
-            $display("sar_logic: unknown output %s: sample %b pa %b pb %b na %b nb %b data %b eoc %b", when, sample, pa, pb, na, nb, data, eoc);
+            $display("sar_logic: unknown output %s: sample %b track %b pa %b pb %b na %b nb %b data %b eoc %b", when, sample, track, pa, pb, na, nb, data, eoc);
         end
     endtask
 
@@ -94,9 +116,10 @@ module honsar_sar_tb;
         $display("sar_logic: reset test");
         #(2 * PeriodNs);
         check_known("after reset");
+        edge_checks = 1'b1;
         rst_n = 1'b1;
 
-        $display("sar_logic: %0d conversions of random inputs", Conversions);
+        $display("sar_logic: %0d conversions of random inputs, gain codes 0 to 15 in turn", Conversions);
         for (int n = 0; n < Conversions; n++) begin
             @(posedge sample);
             case (n)
@@ -116,9 +139,36 @@ module honsar_sar_tb;
         rst_n = 1'b0;
         #(2 * PeriodNs);
         check_known("after a second reset");
-        if (sample !== 1'b0 || eoc !== 1'b0 || pa !== 9'd0 || pb !== 9'h1ff || na !== 9'd0 || nb !== 9'h1ff) begin
+        if (sample !== 1'b0 || track !== 4'd0 || eoc !== 1'b0 || pa !== 9'd0 || pb !== 9'h1ff || na !== 9'd0 || nb !== 9'h1ff) begin
             failures++;
             $display("sar_logic: outputs not at their reset values");
+        end
+
+        $display("sar_logic: reset while tracking with gain code 15");
+        rst_n = 1'b1;
+        @(negedge sample);
+        #(PeriodNs / 4);
+        gain = 4'hf;
+        @(posedge sample);
+        repeat (2) @(negedge clk);
+        #(PeriodNs / 4);
+        if (sample !== 1'b1 || track !== 4'hf) begin
+            failures++;
+            $display("sar_logic: sample %b track %b while tracking with gain code 15", sample, track);
+        end
+        rst_n = 1'b0;
+        #1;
+        if (sample !== 1'b0 || track !== 4'd0) begin
+            failures++;
+            $display("sar_logic: sample %b track %b not cleared at once by reset", sample, track);
+        end
+        #(2 * PeriodNs);
+        check_known("after a reset while tracking");
+
+        $display("sar_logic: gain codes tracked %b", gain_codes_tracked);
+        if (gain_codes_tracked !== 16'hffff) begin
+            failures++;
+            $display("sar_logic: not every gain code 0 to 15 was tracked");
         end
 
         $display("sar_logic: %0d conversions checked", conversions_checked);

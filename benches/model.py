@@ -45,13 +45,16 @@ def block_parameters(folder):
     log(f"cells simulated: {', '.join(block_runs.CELLS)}; the comparator as the configuration supplies it, "
         "extracted once drawn")
 
-    # DAC halves, top-plate parasitic, switch on-resistance and held error
-    figures, dac = block_runs.sampling_figures(folder, log)
-    halves, parasitic = figures["halves_f"], figures["parasitic_f"]
+    # Gain code at this corner
+    gain_code, _ = block_runs.find_gain_code(folder, log)
+
+    # DAC halves, top-plate parasitic, sampled capacitance, switch on-resistance and held error
+    figures, dac = block_runs.sampling_figures(folder, log, gain_code)
+    dac["gain_code"] = gain_code
 
     # Tracking on transistors
-    log("tracking run of both switches onto the DAC's capacitance")
-    tracked = harmonics_rms(block_runs.tracking_run(folder, AMPLITUDE_V, FREQUENCY_HZ, halves.sum(axis=(1, 2)) + parasitic,
+    log("tracking run of both switches onto the sampled capacitance")
+    tracked = harmonics_rms(block_runs.tracking_run(folder, AMPLITUDE_V, FREQUENCY_HZ, figures["sampled_f"],
                                                     dac["capacitor"]))
     if not tracked > 0:
         raise MeasurementError("the tracking run gave no harmonics to compare the model with")
@@ -120,6 +123,8 @@ def main():
     print(f"unit_mismatch_pct = {found['unit_sigma'] * 100:.4f}")
     print(f"parasitic_p_units = {figures['parasitic_f'][0] / found['unit_f']:.4f}")
     print(f"parasitic_n_units = {figures['parasitic_f'][1] / found['unit_f']:.4f}")
+    print(f"gain_code = {found['gain_code']}")
+    print(f"sampled_p_units = {figures['sampled_f'][0] / found['unit_f']:.4f}")
     print(f"ron_max_kohm = {np.max(figures['switch_ohm']) / 1e3:.4f}")
     print(f"noise_preamp_mv = {found['noise_preamp_v'] * 1e3:.4f}")
     print(f"noise_latch_mv = {found['noise_latch_v'] * 1e3:.4f}")

@@ -23,13 +23,14 @@ vsample sample 0 pwl(0 {vdd} 1.7u {vdd} 1.70015u 0)
 itest top 0 0
 
 * Device under test
+* The gain units stay off: the switch then carries the whole DAC's charge.
 .include macro_cells.inc
 xswitch in top vcm sample avdd vss honsar_tgate
 xdivider vref vcm vss honsar_vcm
 xdac top
 + dac_a8 dac_a7 dac_a6 dac_a5 dac_a4 dac_a3 dac_a2 dac_a1 dac_a0
 + dac_b8 dac_b7 dac_b6 dac_b5 dac_b4 dac_b3 dac_b2 dac_b1 dac_b0
-+ vref vss honsar_cdac
++ in vss vss vss vss vref avdd vss honsar_cdac
 
 * DAC inputs at reset: every a half at vref, every b half at vss
 * Bit 8 stays at reset except in the DAC settling run.

@@ -4,11 +4,14 @@ Honsar sampling switches tracking a full-scale 10 kHz sine onto the DAC
 * loads the top plates as it does while tracking. The DAC inputs sit at their reset levels.
 .param period=1
 .param trim_code=15
+* Gain code 0 loads the switches with the whole DAC, the most that any code gives
+.param gain_code=0
 .param amplitude=0.9
 .param frequency=10k
 
 .include macro_cells.inc
 .include adc_source.inc
+.include track_from_sample.inc
 
 * Sine, differential about 0.45 V
 vinputp input_sourcep 0 sin(0.45 {amplitude/2} {frequency} 0 0 0)
@@ -60,8 +63,9 @@ rnb0 reset_b nb0 1k
 
 .control
 * One period after 10 us of start-up
-* Steps of at most 10 ns keep the solver's error well under the 0.3 mV of harmonics judged.
-tran 10n 112u 0 10n
+* Steps of at most 50 ns keep the solver's error well under the 0.3 mV of harmonics judged: against 10 ns at
+* slow_cold they read 0.24481 mV against 0.24479 mV, in 0.28 of the time.
+tran 50n 112u 0 50n
 set wr_singlescale
 set wr_vecnames
 let top_difference = v(xadc.topp) - v(xadc.topn)

@@ -7,21 +7,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from honsar import trim  # noqa: E402
 from honsar.block_runs import comparator_noise  # noqa: E402
-from honsar.comparator_bench import environment, run_bench, staircase_trip  # noqa: E402
+from honsar.comparator_bench import environment, run_bench  # noqa: E402
+from honsar.staircase import bisect_trip  # noqa: E402
 
 DECISIONS = 16
 
 # Residual search
-# One staircase of 0.1 mV about the residual that the procedure estimated reads the residual. The decisions
-# carry the seeded noise, up to about 0.3 mV rms at fast_hot, so it spans 1 mV either side, and it is moved
-# or widened where the estimate, a bound when the count is none or all, leaves the trip outside.
-SEARCH = {"step_v": 0.1e-3, "half_span_v": 1e-3}
+# The residual is the trip point at the chosen code without noise, found by bisection to 0.1 mV in a window
+# of 1.6 mV either side of the procedure's estimate. The estimate is a bound when the count is none or all,
+# so the window moves where the trip lies beyond it.
+HALF_WINDOW_V = 1.6e-3
+RESOLUTION_V = 0.1e-3
 
 
 def residual_trip(comparator, code, estimate_v):
-    """Trip point at the chosen code, from a staircase about the procedure's estimate."""
-    found = staircase_trip(comparator, code, estimate_v, **SEARCH)
-    print(f"trim: code {code}, residual staircase about {estimate_v * 1e3:+.3f} mV, trip {found * 1e3:+.3f} mV", flush=True)
+    """Trip point at the chosen code without noise, by bisection about the procedure's estimate."""
+    comparator.add_noise(0.0)
+    found, probes = bisect_trip(lambda level: comparator.decide(code, level), estimate_v - HALF_WINDOW_V,
+                                estimate_v + HALF_WINDOW_V, RESOLUTION_V)
+    print(f"trim: code {code}, residual bisection about {estimate_v * 1e3:+.3f} mV in {probes} decisions, "
+          f"trip {found * 1e3:+.3f} mV", flush=True)
     return found
 
 
@@ -47,7 +52,7 @@ def trim_comparator(comparator, log=print):
 
 def trim_and_check(comparator):
     result, _ = trim_comparator(comparator, lambda text: print(text, flush=True))
-    print("trim: residual staircase at the chosen code", flush=True)
+    print("trim: residual bisection at the chosen code, noise off", flush=True)
     residual = residual_trip(comparator, result.code, result.residual_v)
     print(f"trim_code = {result.code}")
     print(f"estimated_residual_mv = {result.residual_v * 1e3:.4f}")

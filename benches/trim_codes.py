@@ -14,13 +14,13 @@ from honsar.waveforms import MeasurementError  # noqa: E402
 CODES = (0, 7, 8, 15, 16, 23, 24, 31)
 CARRIES = ((7, 8), (15, 16), (23, 24))
 
-# Staircases
+# Trip searches
 # The ends are found first, about a step of 1.1 mV; the inner codes are then looked for about
-# (15.5 - code) mean steps. A coarse staircase brackets the trip and a fine one reads it. The ends
-# need less resolution, since their difference is divided by 31.
+# (15.5 - code) mean steps. Each trip is read by bisection. The ends need less resolution, since their
+# difference is divided by 31.
 GUESSED_STEP_V = 1.1e-3
-END_SEARCH = {"half_span_v": 5e-3, "coarse_step_v": 1e-3, "fine_step_v": 0.2e-3}
-INNER_SEARCH = {"half_span_v": 1.5e-3, "coarse_step_v": 0.5e-3, "fine_step_v": 0.1e-3}
+END_SEARCH = {"half_span_v": 6.4e-3, "resolution_v": 0.2e-3}
+INNER_SEARCH = {"half_span_v": 1.6e-3, "resolution_v": 0.1e-3}
 
 
 def carry_steps(trips):

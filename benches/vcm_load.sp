@@ -5,6 +5,8 @@ Honsar common-mode divider under the load of both T-switches sampling a full-sca
 * whole hold, where the outer switches leak most into the middle nodes and so into vcm.
 .param period=1
 .param trim_code=15
+* Gain code 0: the gain units draw nothing from vcm at any code
+.param gain_code=0
 .param amplitude=0.9
 .param frequency=21.875k
 .param conversion=5u
@@ -12,6 +14,7 @@ Honsar common-mode divider under the load of both T-switches sampling a full-sca
 
 .include macro_cells.inc
 .include adc_source.inc
+.include track_from_sample.inc
 
 * Sine, differential about 0.45 V, 7/64 of the sample rate
 vinputp input_sourcep 0 sin(0.45 {amplitude/2} {frequency} 0 0 0)
@@ -71,8 +74,9 @@ let stop = conversions * conversion
 let error_worst = 0
 
 * Sixteen conversions from tracking, about 1.75 periods of the sine
+* Steps of at most 50 ns read 2.2315 mV at slow_cold against 2.2367 mV with 10 ns, in 0.56 of the time.
 echo "vcm_load: 16 conversions of a full-scale sine"
-tran 1n $&stop 0 10n
+tran 1n $&stop 0 50n
 
 * Level at each sampling instant, where sample falls
 let k = 0

@@ -11,12 +11,13 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Port groups
-set dac_outputs [get_ports {sample pa[*] pb[*] na[*] nb[*]}]
+set dac_outputs [get_ports {sample track[*] pa[*] pb[*] na[*] nb[*]}]
 set code_outputs [get_ports {data[*] eoc}]
 
 # Drivers and loads
 # Each DAC output drives one driver inverter of the analog macro, up to 8.8 um of gate at bit 8 (about 22 fF), and its wire.
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n comp}]
+# A track line drives the gain units' gates of both sides, given the same load.
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n comp gain[*]}]
 set_load 0.030 $dac_outputs
 set_load 0.010 $code_outputs
 
@@ -26,6 +27,12 @@ set_load 0.010 $code_outputs
 # (150 ns). The logic samples it on the falling edge.
 set_input_delay -clock clk -max 150.0 [get_ports comp]
 set_input_delay -clock clk -min 0.0 [get_ports comp]
+
+# Gain code
+# gain is static, set before a conversion starts and held, so no path from it is timed. Its delay is
+# given only to keep the ports constrained.
+set_input_delay -clock clk 0.0 [get_ports {gain[*]}]
+set_false_path -from [get_ports {gain[*]}]
 
 # Reset
 # rst_n comes from the chip's logic on the rising edge of clk; its recovery and removal are checked

@@ -10,7 +10,9 @@ module honsar_sar_activity;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       comp = 1'b0;
+    logic [3:0] gain;
     logic       sample;
+    logic [3:0] track;
     logic [8:0] pa, pb, na, nb;
     logic [9:0] data;
     logic       eoc;
@@ -18,6 +20,10 @@ module honsar_sar_activity;
     string      dump;
 
     honsar_sar dut (.*);
+
+    // Static gain code
+    // Code 5 is about the one that the drawn DAC needs (Cp of 6 to 7.6 units less 2).
+    initial gain = 4'd5;
 
     // Clock at 3.2 MHz
     always #(Period / 2) clk = ~clk;
@@ -29,7 +35,7 @@ module honsar_sar_activity;
     // Check each code
     // An unknown output at the end of a conversion means the routed netlist lost its function.
     always @(posedge eoc) begin
-        if ($isunknown({data, sample, pa, pb, na, nb})) begin
+        if ($isunknown({data, sample, track, pa, pb, na, nb})) begin
             $display("activity: unknown output at %0t ns", $time / 1000);
             $fatal(1);
         end

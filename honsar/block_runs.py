@@ -1,11 +1,13 @@
 """Block runs that give the model its parameters"""
 
+import dataclasses
 import math
 import re
 from pathlib import Path
 
 import numpy as np
 
+from honsar import gain_trim
 from honsar.comparator_bench import ROOT, comparator_levels, environment
 from honsar.comparator_noise import noise_terms
 from honsar.conversion import PERIOD_S
@@ -38,6 +40,8 @@ MACRO = """{title}
 .include {root}/spice/honsar_cdac.spice
 .include {root}/spice/honsar_adc.spice
 .param trim_code=15
+.param gain_code={gain_code}
+.include {root}/benches/track_from_sample.inc
 
 {supplies}
 
@@ -71,7 +75,7 @@ rinputn input_sourcen vinn 500
 {drives}
 
 * Analog macro
-xadc vinp vinn vref ibias clk trim4 trim3 trim2 trim1 trim0 sample
+xadc vinp vinn vref ibias clk trim4 trim3 trim2 trim1 trim0 sample track3 track2 track1 track0
 + pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pa0 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 pb0
 + na8 na7 na6 na5 na4 na3 na2 na1 na0 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 nb0
 + comp valid clk_logic avdd 0 honsar_adc
@@ -155,6 +159,94 @@ def dac_bit_steps(folder):
     return ratios
 
 
+# Gain as the input sees it
+# Both switches sample +vref/2 at 50 ns, with the gain code's units tracking their inputs, and bit 8 then moves
+# against it, P's a half to vss and N's b half to vref. The gain units reset within a few driver time
+# constants of the sampling instant; the held difference is read just before the move and the residue 190 ns
+# after it, where the bit-8 step has settled.
+GAIN_HOLD_S = 50e-9
+GAIN_MOVE_S = 200e-9
+GAIN_SETTLE_S = 190e-9
+REFERENCE_SETTLED_V = 0.1e-3
+GAIN_CONTROL = """tran 1n {stop:.6g} 0 10n
+let top_difference = v(xadc.topp) - v(xadc.topn)
+let input_difference = v(vinp) - v(vinn)
+meas tran input_v find input_difference at={sampled:.6g}
+meas tran held_v find top_difference at={held:.6g}
+meas tran residue_v find top_difference at={settled:.6g}
+meas tran reference_v find v(vref) at={settled:.6g}
+meas tran reference_start_v find v(vref) at={sampled:.6g}
+echo "input_v = $&input_v"
+echo "reference_start_v = $&reference_start_v"
+echo "held_v = $&held_v"
+echo "residue_v = $&residue_v"
+echo "reference_v = $&reference_v"
+"""
+
+
+@dataclasses.dataclass(frozen=True)
+class GainStep:
+    """One bit-8 move against a sampled input of +vref/2, at one gain code.
+
+    The input-referred move is the move on the top plates scaled by input over held difference, and the
+    gain is that over vref/2: 1024 Cu / Cs, whatever else loads the top plates.
+    """
+
+    code: int
+    input_v: float
+    held_v: float
+    residue_v: float
+    reference_v: float
+
+    @property
+    def move_v(self):
+        return self.held_v - self.residue_v
+
+    @property
+    def gain(self):
+        return self.move_v * self.input_v / self.held_v / (self.reference_v / 2)
+
+    @property
+    def error_pct(self):
+        return 100 * (self.gain - 1)
+
+
+def gain_step(folder, code):
+    """The bit-8 move against a sampled +vref/2 at a gain code, as a GainStep."""
+    inputs = "vinputp input_sourcep 0 {0.45+vref/4}\nvinputn input_sourcen 0 {0.45-vref/4}"
+    drives = static_drives({"pa8": pulse_text("0", "{vdd}", [GAIN_MOVE_S]), "nb8": pulse_text("{vdd}", "0", [GAIN_MOVE_S])},
+                           sample=f"pwl(0 {{vdd}} {GAIN_HOLD_S:.6g} {{vdd}} {GAIN_HOLD_S + EDGE_S:.6g} 0)")
+    settled = GAIN_MOVE_S + GAIN_SETTLE_S
+    control = GAIN_CONTROL.format(stop=settled + 10e-9, sampled=GAIN_HOLD_S - 1e-9, held=GAIN_MOVE_S - READ_BEFORE_S,
+                                  settled=settled)
+    text = macro_deck(f"Honsar DAC gain at gain code {code}", inputs, drives, control, gain_code=code)
+    found = printed_values(run_deck(folder, f"gain_step_{code}", text),
+                           ("input_v", "held_v", "residue_v", "reference_v", "reference_start_v"))
+    step = GainStep(code, found["input_v"], found["held_v"], found["residue_v"], found["reference_v"])
+
+    # Reference settled from the start
+    # Where the operating point fails, ngspice's transient fallback leaves the 100 nF bypass short of vref,
+    # and a reference still rising reads as a short DAC (note "Top-plate excess at slow_cold is an
+    # unsettled reference, not a device").
+    nominal = float(environment("SIGNOFF_VREF"))
+    if abs(found["reference_start_v"] - nominal) > REFERENCE_SETTLED_V:
+        raise MeasurementError(f"the gain run at code {code} started with vref at {found['reference_start_v']:.6f} V "
+                               f"against {nominal:g} V: the reference had not settled")
+    if not (step.input_v > 0 and step.held_v > 0 and step.move_v > 0):
+        raise MeasurementError(f"the gain run at code {code} held {step.held_v * 1e3:+.3f} mV of {step.input_v * 1e3:+.3f} mV "
+                               f"and moved {step.move_v * 1e3:+.3f} mV, not all above zero")
+    return step
+
+
+def find_gain_code(folder, log):
+    """The gain code nearest a gain of one, from the gain runs at codes 0 and 15; returns (code, runs)."""
+    first, last = gain_step(folder, 0), gain_step(folder, gain_trim.GAIN_CODES - 1)
+    found = gain_trim.code_from_gains(first.code, first.gain, last.code, last.gain)
+    log(f"gain error {first.error_pct:+.4f}% at gain code {first.code} and {last.error_pct:+.4f}% at {last.code}; "
+        f"gain code {found.code} ({found.exact:.3f} exactly)")
+    return found.code, (first, last)
+
+
 def weights_from_steps(ratios, bit_top_f):
     """(halves [side][half][bit], Cp of each side) from the bit steps, with each side's scale set by its bit 8.
 
@@ -210,7 +302,7 @@ wrdata switch_resistance.dat top_v on_resistance
 
 # Tracking run
 # Both T-switches track a full-scale sine, as in the tracking bench, with the divider and one kit MIM a
-# side of the DAC's capacitance and Cp in place of the DAC. Against the tracking bench at
+# side of the capacitance that the switch charges in place of the DAC. Against the tracking bench at
 # slow_cold (whole DAC and comparator attached) it read the same harmonics to 0.2% in a tenth of the time.
 # One period is read after 10 us of start-up, with steps of at most 10 ns.
 TRACKING_START_S = 10e-6
@@ -297,11 +389,11 @@ def printed_values(text, names):
     return found
 
 
-def macro_deck(title, inputs, drives, control):
+def macro_deck(title, inputs, drives, control, gain_code=0):
     netlist = environment("SIGNOFF_NETLIST")
     return MACRO.format(supplies=SUPPLIES, title=title, header=environment("SIGNOFF_HEADER"), netlist=netlist,
                         levels=comparator_levels(netlist), root=ROOT, inputs=inputs, drives=drives,
-                        control=control)
+                        control=control, gain_code=gain_code)
 
 
 def static_drives(moving, sample="{vdd}"):
@@ -476,9 +568,9 @@ def unit_area_um2(netlist):
     return area
 
 
-# Trip staircases without noise
-# A coarse staircase of 0.5 mV about the expected trip and a fine one of 0.1 mV about the coarse trip.
-TRIP_SEARCH = {"half_span_v": 1.5e-3, "coarse_step_v": 0.5e-3, "fine_step_v": 0.1e-3}
+# Trip searches without noise
+# A bisection to 0.1 mV in a window of 1.6 mV about the expected trip.
+TRIP_SEARCH = {"half_span_v": 1.6e-3, "resolution_v": 0.1e-3}
 GUESSED_STEP_V = 1e-3
 
 
@@ -530,22 +622,49 @@ def dac_figures(folder, log):
     return halves, parasitic, {"unit_f": unit_f, "unit_sigma": unit_sigma, "units": units, "capacitor": capacitor}
 
 
-def sampling_figures(folder, log):
-    """Model figures of the DAC and the T-switch from their block runs, and the DAC's own figures.
+# Sampled share above one
+# At gain code 0 the share is one but for the run's own errors, a few parts in 1e5 on the schematic.
+SHARE_TOLERANCE = 1e-3
 
-    Returns (figures, dac): figures holds vref_v, temperature_k, halves_f, parasitic_f, switch_v,
+
+def sampled_capacitance(folder, gain_code, side_f, levels, held, log):
+    """Capacitance of each side that holds the input's charge at a gain code, from a sampled known input.
+
+    The held difference over the input is Cs / C of a side, once the held error of both switches, which
+    the model adds on its own, is taken out. Both sides are taken to share the ratio.
+    """
+    step = gain_step(folder, gain_code)
+    half = step.input_v / 2
+    switch_error = np.interp(0.45 + half, levels, held) - np.interp(0.45 - half, levels, held)
+    share = (step.held_v - switch_error) / step.input_v
+    if not 0 < share <= 1 + SHARE_TOLERANCE:
+        raise MeasurementError(f"the sampled share of the top plate, {share:.5f} at gain code {gain_code}, is not "
+                               "above zero and at most one")
+    log(f"gain code {gain_code}: held {step.held_v * 1e3:.3f} mV of {step.input_v * 1e3:.3f} mV with "
+        f"{switch_error * 1e3:+.4f} mV of held error, sampled share {share:.5f}, gain error {step.error_pct:+.4f}%")
+    return tuple(share * total for total in side_f)
+
+
+def sampling_figures(folder, log, gain_code):
+    """Model figures of the DAC and the T-switch from their block runs at a gain code, and the DAC's own figures.
+
+    Returns (figures, dac): figures holds vref_v, temperature_k, halves_f, parasitic_f, sampled_f, switch_v,
     switch_ohm, hold_v and hold_error_v, as model.Parameters names them.
     """
     halves, parasitic, dac = dac_figures(folder, log)
+    side = halves.sum(axis=(1, 2)) + np.asarray(parasitic)
 
     # Switch on-resistance and held error
     voltage, resistance = switch_resistance(folder)
     log(f"switch on-resistance {resistance.min():.0f} ohm to {resistance.max():.0f} ohm "
         f"over {voltage[0]:.2f} V to {voltage[-1]:.2f} V")
-    levels, held = switch_hold(folder, halves[0].sum() + parasitic[0], dac["capacitor"], PERIOD_S)
+    levels, held = switch_hold(folder, side[0], dac["capacitor"], PERIOD_S)
     log("held error " + ", ".join(f"{error * 1e3:+.3f} mV at {level:g} V" for level, error in zip(levels, held)))
 
+    # Sampled capacitance at the gain code
+    sampled = sampled_capacitance(folder, gain_code, side, levels, held, log)
+
     figures = {"vref_v": float(environment("SIGNOFF_VREF")), "temperature_k": float(environment("SIGNOFF_TEMP")) + 273.15,
-               "halves_f": halves, "parasitic_f": parasitic, "switch_v": voltage, "switch_ohm": resistance,
-               "hold_v": levels, "hold_error_v": held}
+               "halves_f": halves, "parasitic_f": parasitic, "sampled_f": sampled, "switch_v": voltage,
+               "switch_ohm": resistance, "hold_v": levels, "hold_error_v": held}
     return figures, dac

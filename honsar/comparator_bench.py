@@ -10,7 +10,7 @@ import numpy as np
 from honsar.conversion import PERIOD_S
 from honsar.ngspice import Session, SimulationError
 from honsar.resolve import resolve_times
-from honsar.staircase import decisions_at_edges, trip_point
+from honsar.staircase import bisect_trip, decisions_at_edges
 from honsar.waveforms import MeasurementError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,10 +24,9 @@ RELTOL = 1e-3
 STRICT_RELTOL = 1e-4
 
 # Input level of evaluation k
-# mode 0 is a staircase from lowest in steps, mode 1 alternates by swing about center starting below it,
-# mode 2 holds center (shorted inputs when center is 0).
-LEVEL = ("((mode<0.5) ? ({lowest}+{step}*max(0,min({levels}-1,K))) : "
-         "((mode<1.5) ? ({center}+{swing}*(2*(K-2*floor(K/2))-1)) : {center}))")
+# mode 1 alternates by swing about center starting below it, mode 2 holds center (shorted inputs when center
+# is 0).
+LEVEL = "((mode<1.5) ? ({center}+{swing}*(2*(K-2*floor(K/2))-1)) : {center})"
 INDEX = "(floor((time-{first_change})/{period})+1)"
 
 DECK = """Honsar comparator session
@@ -37,10 +36,7 @@ DECK = """Honsar comparator session
 {levels}
 .param period={period}
 .param trim_code=15
-.param mode=0
-.param lowest=-4m
-.param step=0.1m
-.param levels=81
+.param mode=2
 .param center=0
 .param swing=0.9m
 .param first_change={{10n+period/2+5n}}
@@ -48,7 +44,7 @@ DECK = """Honsar comparator session
 .include {root}/benches/comparator_fixture.inc
 
 * Seeded input noise, one draw a period
-* Each draw is made just after a falling clock edge, with the staircase, and holds through the next evaluation.
+* Each draw is made just after a falling clock edge, with the input level, and holds through the next evaluation.
 vnoise noise_source 0 dc 0 trrandom(2 {{period}} {{first_change}} {{noise_sigma}} 0)
 
 * Inputs
@@ -122,30 +118,6 @@ def logic_threshold():
     return float(environment("SIGNOFF_VDD")) / 2
 
 
-# Coarse staircases that miss the trip are shifted by their own span at most this often
-SHIFTS = 4
-
-
-def bracket(decisions):
-    """Where the trip lies against a rising staircase, from its end decisions.
-
-    'inside' when the first decision is 0 and the last 1, 'below' when the first is already 1, 'above'
-    when the last is still 0, and 'noisy' when the first is 1 and the last 0. A noisy comparator can flip
-    anywhere near its trip, so only the ends tell whether the staircase holds it.
-    """
-    decisions = np.asarray(decisions)
-    if decisions.size < 2 or not set(np.unique(decisions)) <= {0, 1}:
-        raise MeasurementError("a staircase needs at least two decisions of 0 or 1")
-    first, last = decisions[0], decisions[-1]
-    if first == 0 and last == 1:
-        return "inside"
-    if first == 1 and last == 1:
-        return "below"
-    if first == 0 and last == 0:
-        return "above"
-    return "noisy"
-
-
 class Comparator:
     """The comparator with its bench fixture in one ngspice session, so that one mismatch sample holds throughout."""
 
@@ -189,17 +161,17 @@ class Comparator:
             self.session.command(f"option reltol={STRICT_RELTOL:g}", *analysis, f"option reltol={RELTOL:g}")
         return read_table(self.folder / table, ["time", "input_difference", "v(comp)", "v(clk)"])
 
-    def staircase(self, lowest_v, step_v, levels, code):
-        """(input levels, decisions) of one rising staircase at a trim code, without its settling evaluation."""
-        table = self.run(levels, mode=0, lowest=lowest_v, step=step_v, levels=levels, trim_code=code)
-        found, decisions = decisions_at_edges(table, logic_threshold())
-        return found[1:], decisions[1:]
-
     def count(self, code, decisions):
         """Ones among decisions with the inputs shorted, at a trim code."""
         table = self.run(decisions + 1, mode=2, center=0, trim_code=code)
         _, found = decisions_at_edges(table, logic_threshold())
         return int(np.sum(found[1:]))
+
+    def decide(self, code, level_v):
+        """One decision on a held input at a trim code, after one evaluation that lets it settle."""
+        table = self.run(2, mode=2, center=level_v, trim_code=code)
+        _, found = decisions_at_edges(table, logic_threshold(), least=2)
+        return int(found[-1])
 
     def resolve(self, center_v, swing_v, code):
         """Resolve times for inputs alternating by swing about center."""
@@ -229,11 +201,13 @@ class Comparator:
             raise MeasurementError("ngspice printed no preamplifier gain, or none above zero")
         return found["preamp_gain"]
 
-    def evaluation_record(self, code, evaluations=3, step_s=0.05e-9):
+    def evaluation_record(self, code, evaluations=3, step_s=0.05e-9, largest_step_s=0.5e-9):
         """Clock, preamplifier outputs and StrongARM outputs over a few evaluations, inputs shorted, at a trim code.
 
         Only nets of the comparator's top level are read, so that the record holds for its drawn layout too.
-        The step is short, since the StrongARM integrates for a nanosecond or two.
+        The StrongARM integrates for a nanosecond or two, so steps are kept to largest_step_s. Against steps of
+        0.05 ns, 0.5 ns moved the integration time by 0.2% at slow_cold, 0.8% at tt and 1.1% at fast_hot, and
+        the gate voltage by 2.3 mV at most, in a fifth of the time.
         """
         self.runs += 1
         table = f"run{self.runs}.dat"
@@ -241,7 +215,7 @@ class Comparator:
         nets = ["v(clk_comp)", "v(xcomparator.outp)", "v(xcomparator.outn)", "v(xcomparator.latchp)",
                 "v(xcomparator.latchn)"]
         self.session.command(f"alterparam trim_code={code}", "alterparam mode=2", "alterparam center=0", "reset",
-                             "set wr_singlescale", "set wr_vecnames", f"tran {step_s:g} {stop:.6g}",
+                             "set wr_singlescale", "set wr_vecnames", f"tran {step_s:g} {stop:.6g} 0 {largest_step_s:g}",
                              f"wrdata {table} " + " ".join(nets))
         return read_table(self.folder / table, ["time", *nets])
 
@@ -249,46 +223,12 @@ class Comparator:
         self.session.close()
 
 
-def bracketing_staircase(comparator, code, lowest_v, step_v, levels, name):
-    """(levels, decisions) of a staircase moved by its span, or widened about its middle, until it holds the trip."""
-    last = None
-    for _ in range(SHIFTS):
-        found, decisions = comparator.staircase(lowest_v, step_v, levels, code)
-        where = bracket(decisions)
-        if where == "inside":
-            return found, decisions
-        span = step_v * (levels - 1)
-        if where == "noisy":
-            lowest_v -= span / 2
-            levels = 2 * levels - 1
-        else:
-            # Move by half a span where the last move went the other way
-            # A noisy trip near the common end of two staircases otherwise sends them back and forth.
-            reach = span / 2 if {where, last} == {"above", "below"} else span
-            lowest_v += reach if where == "above" else -reach
-        last = where
-        print(f"comparator: code {code}, {name} staircase {where}, moved", flush=True)
-    raise MeasurementError(f"no {name} staircase of {SHIFTS} holds the trip at code {code}")
-
-
-def staircase_trip(comparator, code, expected_v, step_v, half_span_v, name="fine"):
-    """Trip point at a code from one staircase of half_span_v either side of the expected trip."""
-    levels = int(round(2 * half_span_v / step_v)) + 2
-    found, decisions = bracketing_staircase(comparator, code, expected_v - half_span_v - step_v, step_v, levels, name)
-    return trip_point(found, decisions)
-
-
-def find_trip(comparator, code, expected_v, half_span_v, coarse_step_v, fine_step_v, fine_half_span_v=None):
-    """Trip point at a code: a coarse staircase about the expected trip, then a fine one about the coarse trip.
-
-    The fine staircase spans the coarse step either side unless told more. Where the decisions are noisy,
-    give it a few noise sigmas either side, so that its ends stay clear of the trip.
-    """
-    coarse = staircase_trip(comparator, code, expected_v, coarse_step_v, half_span_v, "coarse")
-    half_span = 0.6 * coarse_step_v if fine_half_span_v is None else fine_half_span_v
-    fine = staircase_trip(comparator, code, coarse, fine_step_v, half_span)
-    print(f"comparator: code {code}, coarse {coarse * 1e3:+.3f} mV, fine {fine * 1e3:+.3f} mV", flush=True)
-    return fine
+def find_trip(comparator, code, expected_v, half_span_v, resolution_v):
+    """Trip point at a trim code without noise, by bisection in a window of half_span_v about the expected trip."""
+    found, probes = bisect_trip(lambda level: comparator.decide(code, level), expected_v - half_span_v,
+                                expected_v + half_span_v, resolution_v)
+    print(f"comparator: code {code}, trip {found * 1e3:+.3f} mV in {probes} decisions", flush=True)
+    return found
 
 
 def run_bench(name, body, view="configured"):

@@ -27,6 +27,7 @@ DECK = """Honsar whole converter, {title}
 .include {root}/spice/honsar_adc.spice
 .param period={period}
 .param trim_code={code}
+.param gain_code={gain_code}
 .include {root}/benches/adc_source.inc
 {bridges}
 
@@ -80,25 +81,26 @@ def stepped_levels(levels_v, edge_s=1e-9):
     return positive, negative
 
 
-def run_held_inputs(folder, levels_v, code):
+def run_held_inputs(folder, levels_v, code, gain_code):
     """Convert each level once, in consecutive conversions at 200 kS/s. Returns the table's path."""
     positive, negative = stepped_levels(levels_v)
     stop = FIRST_TRACK_S + 16 * PERIOD_S * len(levels_v) + PERIOD_S
     inputs = HELD_INPUTS.format(positive=positive, negative=negative)
-    return run_converter(folder, "held", "eight held inputs", inputs, stop, code)
+    return run_converter(folder, "held", "eight held inputs", inputs, stop, code, gain_code)
 
 
 def sine_stop(conversions):
     return SINE_START_S + 16 * PERIOD_S * conversions + 2 * PERIOD_S
 
 
-def run_sine(folder, name, conversions, code, amplitude_v, frequency_hz):
+def run_sine(folder, name, conversions, code, gain_code, amplitude_v, frequency_hz):
     """Convert a differential sine in consecutive conversions at 200 kS/s. Returns the table's path."""
     inputs = SINE_INPUTS.format(amplitude=amplitude_v, frequency=frequency_hz, root=ROOT)
-    return run_converter(folder, name, f"{conversions} conversions of a sine", inputs, sine_stop(conversions), code)
+    return run_converter(folder, name, f"{conversions} conversions of a sine", inputs, sine_stop(conversions), code,
+                         gain_code)
 
 
-def run_converter(folder, name, title, inputs, stop, code):
+def run_converter(folder, name, title, inputs, stop, code, gain_code):
     """Run the whole converter with the SAR logic co-simulated, up to stop. Returns the table's path.
 
     A stopped analysis is repeated once, in a new ngspice, with shorter steps. A co-simulated logic can't
@@ -112,7 +114,8 @@ def run_converter(folder, name, title, inputs, stop, code):
     bridges = (ROOT / "benches" / "adc_bridges.inc").read_text().replace("$ROOT/build/rtl/honsar_sar_cosim.vvp", "./honsar_sar_cosim.vvp")
     netlist = environment("SIGNOFF_NETLIST")
     settings = dict(title=title, name=name, header=environment("SIGNOFF_HEADER"), netlist=netlist,
-                    levels=comparator_levels(netlist), root=ROOT, period=PERIOD_S, code=code, bridges=bridges,
+                    levels=comparator_levels(netlist), root=ROOT, period=PERIOD_S, code=code, gain_code=gain_code,
+                    bridges=bridges,
                     inputs=inputs, stop=stop)
 
     # Convert, and repeat a stopped analysis once with shorter steps

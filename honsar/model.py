@@ -21,6 +21,10 @@ SAMPLE_RATE_HZ = 1 / (CONVERSION_PERIODS * PERIOD_S)
 SOURCE_OHM = 500.0
 COMMON_MODE_V = 0.45
 
+# Sampled capacitance above the top plate's
+# A run reads the sampled share of the top plate; at gain code 0 it is one but for a few parts in 1e5.
+SAMPLED_TOLERANCE = 1e-3
+
 # Tracking integration
 # Tolerances well under a microvolt, against a lag of a few millivolts and harmonics of tenths of one.
 RELATIVE_TOLERANCE = 1e-9
@@ -32,7 +36,8 @@ class Parameters:
     """What the model takes from the block runs at one corner.
 
     halves_f holds the capacitance of each DAC half, indexed [side][half][bit] with sides p, n and
-    halves a, b. parasitic_f is the top-plate parasitic Cp of each side. offset_v is the comparator's
+    halves a, b. parasitic_f is the top-plate parasitic Cp of each side, and sampled_f the part of each
+    side's capacitance that holds the input's charge, less the gain units that track it. offset_v is the comparator's
     trip point at the code in use: it decides 1 when the top-plate difference plus its noise exceeds it.
     The switch's on-resistance is a table over the top-plate voltage, and so is the error of a held top
     plate (its switch-off step and its droop until the first DAC move).
@@ -41,6 +46,7 @@ class Parameters:
     vref_v: float
     halves_f: np.ndarray
     parasitic_f: tuple
+    sampled_f: tuple
     offset_v: float
     noise_v: float
     temperature_k: float
@@ -54,6 +60,7 @@ class Parameters:
         for name in ("halves_f", "switch_v", "switch_ohm", "hold_v", "hold_error_v"):
             object.__setattr__(self, name, np.asarray(getattr(self, name), dtype=float))
         object.__setattr__(self, "parasitic_f", tuple(float(value) for value in self.parasitic_f))
+        object.__setattr__(self, "sampled_f", tuple(float(value) for value in self.sampled_f))
 
     @property
     def side_f(self):
@@ -82,6 +89,11 @@ def check_parameters(parameters):
     parasitic = numbers("parasitic_f", parameters.parasitic_f)
     if parasitic.shape != (len(SIDES),) or not np.all(np.isfinite(parasitic)) or np.any(parasitic < 0):
         raise MeasurementError("the top-plate parasitic needs one capacitance, not below zero, for each side")
+    sampled = numbers("sampled_f", parameters.sampled_f)
+    if sampled.shape != (len(SIDES),) or not np.all(np.isfinite(sampled)) or np.any(sampled <= 0):
+        raise MeasurementError("the sampled capacitance needs one capacitance above zero for each side")
+    if np.any(sampled > (halves.sum(axis=(1, 2)) + parasitic) * (1 + SAMPLED_TOLERANCE)):
+        raise MeasurementError("a side samples on more capacitance than its top plate holds")
     for table, column in (("switch_v", "switch_ohm"), ("hold_v", "hold_error_v")):
         voltage, value = numbers(table, getattr(parameters, table)), numbers(column, getattr(parameters, column))
         if voltage.ndim != 1 or voltage.size < 2 or voltage.shape != value.shape:
@@ -173,22 +185,24 @@ def sample(parameters, positive, negative, instants_s, rng=None):
     Each side tracks its input for five clock periods before the instant, from the voltage that it held
     at the instant before (the first from its input there). Every phase is integrated at once from the
     previous phase's result, twice, which is exact to the square of e^(-T/tau), about 1e-14 of a step.
-    Each side then takes the held error at its level and, with rng, the kT/C noise of its sampled charge.
+    The switch charges the sampled capacitance Cs alone, since the gain units' bottom plates follow the
+    input. When the gain units return to vref, the top plate settles at (Cs V + (C - Cs) vref) / C. Each
+    side then takes the held error at its level and, with rng, the kT/C noise of the top plate.
     """
     instants_s = np.asarray(instants_s, dtype=float)
     tracking_s = TRACKING_PERIODS * PERIOD_S
     starts_s = instants_s - tracking_s
     held = []
-    for source, capacitance in zip((positive, negative), parameters.side_f):
+    for source, sampled, total in zip((positive, negative), parameters.sampled_f, parameters.side_f):
         voltage = source(instants_s)
         for _ in range(2):
             previous = np.concatenate([[source(starts_s[0])], voltage[:-1]])
-            voltage = track(parameters, source, previous, starts_s, tracking_s, capacitance)
-        voltage = voltage + held_error(parameters, voltage)
+            voltage = track(parameters, source, previous, starts_s, tracking_s, sampled)
+        share = sampled / total
+        level = share * voltage + (1 - share) * parameters.vref_v + held_error(parameters, voltage)
         if rng is not None:
-            voltage = voltage + rng.normal(0.0, math.sqrt(BOLTZMANN * parameters.temperature_k / capacitance),
-                                           voltage.shape)
-        held.append(voltage)
+            level = level + rng.normal(0.0, math.sqrt(BOLTZMANN * parameters.temperature_k / total), level.shape)
+        held.append(level)
     return held[0] - held[1]
 
 
@@ -209,7 +223,7 @@ def continuous_tracking(parameters, amplitude_v, frequency_hz, start_s=10e-6, po
     """
     positive, negative = differential_sine(amplitude_v, frequency_hz)
     time = start_s + np.linspace(0.0, 1 / frequency_hz, points + 1)
-    capacitance = parameters.side_f
+    capacitance = np.asarray(parameters.sampled_f)
 
     def slope(instant, voltage):
         source = np.array([positive(instant), negative(instant)])

@@ -8,13 +8,13 @@ import numpy as np
 from honsar.waveforms import MeasurementError, crossings, read_table
 
 
-def decisions_at_edges(table, threshold_v):
+def decisions_at_edges(table, threshold_v, least=3):
     """(input levels, decisions) of each evaluation: the input halfway through it, the decision at its end."""
     time = table["time"]
     starts = crossings(time, table["v(clk)"], threshold_v, rising=True)
     ends = crossings(time, table["v(clk)"], threshold_v, rising=False)
     ends = ends[ends > starts[0]] if len(starts) else ends
-    if len(ends) < 3:
+    if len(ends) < least:
         raise MeasurementError(f"only {len(ends)} evaluations in the record")
     middles = [(starts[starts < end][-1] + end) / 2 for end in ends]
     levels = np.interp(middles, time, table["input_difference"])
@@ -44,6 +44,43 @@ def trip_point(levels, decisions):
         raise MeasurementError("the trip point lies outside the staircase")
     edges = np.concatenate(([levels[0] - steps[0] / 2], levels[:-1] + steps / 2, [levels[-1] + steps[-1] / 2]))
     return float(edges[-1] - np.sum(decisions * np.diff(edges)))
+
+
+def bisect_trip(decide, low_v, high_v, resolution_v, moves=4):
+    """Trip point of a noiseless comparator by bisection, to within half of resolution_v.
+
+    decide(level) is the decision, 1 above the trip. The window's ends are not probed first. A bisection
+    that ends against one of them probes that end once, and where the trip lies beyond it, the window
+    moves by its width that way, at most moves times. Returns (trip, probes).
+    """
+    if not (high_v > low_v and resolution_v > 0):
+        raise MeasurementError("a bisection needs a window that rises and a resolution above zero")
+    probes = 0
+
+    def probe(level):
+        nonlocal probes
+        probes += 1
+        decision = decide(level)
+        if decision not in (0, 1):
+            raise MeasurementError(f"a decision of {decision!r} is neither 0 nor 1")
+        return decision
+
+    width = high_v - low_v
+    for _ in range(moves + 1):
+        low, high = low_v, high_v
+        while high - low > resolution_v * (1 + 1e-9):
+            middle = (low + high) / 2
+            if probe(middle):
+                high = middle
+            else:
+                low = middle
+        if low == low_v and probe(low_v):
+            low_v, high_v = low_v - width, low_v
+        elif high == high_v and not probe(high_v):
+            low_v, high_v = high_v, high_v + width
+        else:
+            return (low + high) / 2, probes
+    raise MeasurementError(f"the trip lies beyond {moves} moves of a {width * 1e3:.3f} mV window")
 
 
 def main(argv=None):

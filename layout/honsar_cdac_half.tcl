@@ -38,15 +38,24 @@ set bit_map {
 array set track_offset {8 -2.75 7 2.75 6 -2.25 5 2.25 4 -1.75 3 1.75 2 -1.25 1 1.25 0 -0.75 vss 0.25}
 
 # Driver sizes (um), as in the schematic
+# A gain bit's driver is twice its former width, since its enable device sits in series with it.
 set driver_l 0.13
-set pmos_w {0.3 0.3 0.3 0.3 0.4 0.8 1.6 3.2 6.4}       ;# bits 0 to 8
-set nmos_w {0.15 0.15 0.15 0.15 0.15 0.3 0.6 1.2 2.4}
+set pmos_w {0.6 0.6 0.6 0.6 0.4 0.8 1.6 3.2 6.4}       ;# bits 0 to 8
+set nmos_w {0.3 0.3 0.3 0.3 0.15 0.3 0.6 1.2 2.4}
+set gain_bits 4                                         ;# bits 0 to 3 hold the gain units
 
 # Floorplan constants (um)
 set row_pitch 0.5           ;# Metal3 track pitch in the driver rows
 set device_gap 0.45
 set rail_h 1.0              ;# tap diffusion height; 1 um keeps the n-tap's nBuLay legal (NBL.a)
 set centre_x 5.0            ;# x of column 15's centre, above the drivers
+set gain_x 13.0             ;# left edge of the gain block, clear of the bus trunks of bits 4 to 7
+set gain_pitch 11.0         ;# width of one gain bit's devices and trunks
+set well_space 1.9          ;# between the vref and avdd n-wells, above 1.8 um (NW.b1)
+
+# Lower edge of the array's tie row
+# Kept where it was before the gain block came, so that the array does not move; the rows below must fit.
+set array_base 32.64
 
 proc snap {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
@@ -111,7 +120,7 @@ proc place {cell name x y} {
     select clear
 }
 
-# Driver rows
+# Device rows
 # A row is a tap rail (its supply), Metal3 tracks for drains, the devices, and Metal3 tracks for gates.
 # Drains reach their tracks by Metal2 downwards, gates by Metal2 upwards.
 array set track_x {}        ;# row,zone,net -> x of each via on that net's track
@@ -126,6 +135,7 @@ proc connect_stripe {row x ystripe net} {
         via via1 $x $yr
         return
     }
+    if {![info exists track_y($row,sd,$net)]} { error "net $net has no drain track in row $row" }
     set yt $track_y($row,sd,$net)
     m2v $x $ystripe [expr {$yt - 0.145}]
     via via2 $x $yt
@@ -142,6 +152,7 @@ proc gate_via {x ygate w l} {
 
 proc connect_gate {row x ygate w l net} {
     global track_y track_x
+    if {![info exists track_y($row,g,$net)]} { error "net $net has no gate track in row $row" }
     set yt $track_y($row,g,$net)
     set yv [gate_via $x $ygate $w $l]
     m2v $x [expr {$yv - 0.145}] [expr {$yt + 0.145}]
@@ -149,13 +160,15 @@ proc connect_gate {row x ygate w l net} {
     lappend track_x($row,g,$net) $x
 }
 
-# row NAME KIND RAIL SD_TRACKS GATE_TRACKS DEVICES; each device is {name kind w l drain source gate}
-proc row {name kind rail sdspec gspec devices} {
+# row NAME KIND RAIL X0 SD_TRACKS GATE_TRACKS DEVICES
+# Each device is {name kind w l drain source gate}, or {at x} to start the next one no further left than x.
+# A track entry may list several nets that share its height, each within its own stretch of the row.
+proc row {name kind rail x0 sdspec gspec devices} {
     global ybase rowinfo track_y track_x row_pitch device_gap rail_h
     set yr [expr {$ybase + $rail_h / 2.0 + 0.3}]
     set i 0
-    foreach n $sdspec {
-        set track_y($name,sd,$n) [expr {$yr + 0.9 + $i * $row_pitch}]
+    foreach entry $sdspec {
+        foreach n $entry { set track_y($name,sd,$n) [expr {$yr + 0.9 + $i * $row_pitch}] }
         incr i
     }
     set sd_top [expr {$yr + 0.9 + ($i - 1) * $row_pitch}]
@@ -166,6 +179,7 @@ proc row {name kind rail sdspec gspec devices} {
     set top 0.0
     foreach d $devices {
         lassign $d n k w l
+        if {$n eq "at"} continue
         set g [geometry $w $l]
         set low [expr {min($low, [dict get $g y0] - [dict get $g half])}]
         set high [expr {max($high, [dict get $g gate])}]
@@ -173,19 +187,26 @@ proc row {name kind rail sdspec gspec devices} {
     }
     set y [expr {$sd_top + 0.5 - $low}]
     set i 0
-    foreach n $gspec {
-        set track_y($name,g,$n) [expr {$y + $high + 0.8 + $i * $row_pitch}]
+    foreach entry $gspec {
+        foreach n $entry { set track_y($name,g,$n) [expr {$y + $high + 0.8 + $i * $row_pitch}] }
         incr i
     }
     set ytop [expr {$y + max($high + 0.8 + ($i - 1) * $row_pitch, $top + 0.4) + 0.45}]
     dict set rowinfo($name) yr $yr
     dict set rowinfo($name) rail $rail
+    dict set rowinfo($name) x0 $x0
     dict set rowinfo($name) difftop [expr {$y + $top}]
+    dict set rowinfo($name) ytop $ytop
 
     # Devices, left to right
-    set x 0.0
+    set x $x0
     foreach d $devices {
         lassign $d n k w l drain source gate
+        if {$n eq "at"} {
+            if {$k < $x} { error "row $name runs past $k" }
+            set x $k
+            continue
+        }
         set g [geometry $w $l]
         set p [expr {$l + 2 * [dict get $g contact]}]
         set hx [expr {$p / 2.0 + 0.15}]
@@ -211,51 +232,73 @@ proc row {name kind rail sdspec gspec devices} {
     dict set rowinfo($name) xend $xend
 
     # Tap rail
-    set x0 -0.3
-    set x1 [expr {$xend + 0.3}]
+    set t0 [expr {$x0 - 0.3}]
+    set t1 [expr {$xend + 0.3}]
     set h [expr {$rail_h / 2.0}]
     if {$kind eq "n"} {
-        rect psd $x0 [expr {$yr - $h}] $x1 [expr {$yr + $h}]
-        rect psc [expr {$x0 + 0.1}] [expr {$yr - 0.15}] [expr {$x1 - 0.1}] [expr {$yr + 0.15}]
+        rect psd $t0 [expr {$yr - $h}] $t1 [expr {$yr + $h}]
+        rect psc [expr {$t0 + 0.1}] [expr {$yr - 0.15}] [expr {$t1 - 0.1}] [expr {$yr + 0.15}]
     } else {
-        rect nsd $x0 [expr {$yr - $h}] $x1 [expr {$yr + $h}]
-        rect nsc [expr {$x0 + 0.1}] [expr {$yr - 0.15}] [expr {$x1 - 0.1}] [expr {$yr + 0.15}]
+        rect nsd $t0 [expr {$yr - $h}] $t1 [expr {$yr + $h}]
+        rect nsc [expr {$t0 + 0.1}] [expr {$yr - 0.15}] [expr {$t1 - 0.1}] [expr {$yr + 0.15}]
+        rect nwell [expr {$x0 - 0.8}] [expr {$yr - 0.85}] [expr {$xend + 0.8}] [expr {$y + $top + 0.4}]
     }
-    rect m1 -0.6 [expr {$yr - 0.4}] $x1 [expr {$yr + 0.4}]
+    rect m1 [expr {$x0 - 0.6}] [expr {$yr - 0.4}] $t1 [expr {$yr + 0.4}]
     set ybase $ytop
-    puts [format "row %-10s %3d devices, y %6.2f to %6.2f, x to %5.2f" $name [llength $devices] $yr $ytop $xend]
+    puts [format "row %-10s %3d devices, y %6.2f to %6.2f, x %5.2f to %5.2f" $name \
+        [llength [lsearch -all -not -index 0 $devices at]] $yr $ytop $x0 $xend]
 }
 
-# Vertical Metal4 trunk joining every driver-row track of a net and the given array track heights
+# Join two rows' rails of one net, which lie at one height
+proc join_rails {left right} {
+    global rowinfo
+    set yr [dict get $rowinfo($left) yr]
+    if {abs($yr - [dict get $rowinfo($right) yr]) > 1e-6} { error "rails of $left and $right lie apart" }
+    rect m1 [dict get $rowinfo($left) xend] [expr {$yr - 0.4}] [dict get $rowinfo($right) x0] [expr {$yr + 0.4}]
+}
+
+# Vertical Metal4 trunk joining a net's tracks in the given rows and the given track heights
 array set trunks {}
-proc trunk {net x {more {}}} {
+proc trunk {name net x rows {more {}}} {
     global track_y track_x trunks
     set ys $more
-    foreach key [array names track_y "*,$net"] {
-        if {[lindex [split $key ,] 2] ne $net} continue
-        lappend track_x($key) $x
-        lappend ys $track_y($key)
+    foreach row $rows {
+        foreach zone {sd g} {
+            if {![info exists track_y($row,$zone,$net)]} continue
+            lappend track_x($row,$zone,$net) $x
+            lappend ys $track_y($row,$zone,$net)
+        }
     }
+    if {[llength $ys] < 2} { error "trunk $name joins fewer than two tracks" }
     foreach yt $ys { via via3 $x $yt }
     set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.145}]
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + 0.145}]
     foreach other [array names trunks] {
         lassign $trunks($other) ox oy0 oy1
-        if {abs($ox - $x) < 0.45 && $y0 < $oy1 + 0.3 && $oy0 < $y1 + 0.3} { error "trunk $net collides with $other" }
+        if {abs($ox - $x) < 0.45 && $y0 < $oy1 + 0.3 && $oy0 < $y1 + 0.3} { error "trunk $name collides with $other" }
     }
-    set trunks($net) [list $x $y0 $y1]
+    set trunks($name) [list $x $y0 $y1]
     m4v $x $y0 $y1
 }
 
-# Metal3 tracks of the driver rows, each from its first via to its last
+# Metal3 tracks, each from its first via to its last
+# Tracks that share a height must keep 0.25 um apart (M3.b).
 proc draw_tracks {} {
     global track_x track_y
+    set drawn {}
     foreach key [lsort [array names track_x]] {
         set xs $track_x($key)
         set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
         set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.145}]
         if {$x1 - $x0 < 0.8} { set x1 [expr {$x0 + 0.8}] }
         set yt $track_y($key)
+        foreach other $drawn {
+            lassign $other okey ox0 ox1 oy
+            if {abs($oy - $yt) < 0.41 && $x0 < $ox1 + 0.25 && $ox0 < $x1 + 0.25} {
+                error "tracks $key and $okey come too close"
+            }
+        }
+        lappend drawn [list $key $x0 $x1 $yt]
         rect m3 $x0 [expr {$yt - 0.1}] $x1 [expr {$yt + 0.1}]
     }
 }
@@ -277,32 +320,100 @@ proc label_port {name layer x y} {
     port make
 }
 
+proc label_trunk {name trunk} {
+    global trunks
+    lassign $trunks($trunk) x y0 y1
+    label_port $name m4 $x [expr {($y0 + $y1) / 2.0}]
+}
+
 # A fresh top cell; nothing is saved as .mag
 file delete -force honsar_cdac_half.mag
 load honsar_cdac_half
 box values 0 0 0 0
 
-# Drivers, bit 8 first
+# Drivers of bits 4 to 8, bit 8 first
 set drivers_n {}
 set drivers_p {}
 set bottoms {}
 set gates {}
-for {set b 8} {$b >= 0} {incr b -1} {
+for {set b 8} {$b >= $gain_bits} {incr b -1} {
     lappend drivers_n [list driver_n$b nmos [lindex $nmos_w $b] $driver_l bottom$b vss d$b]
     lappend drivers_p [list driver_p$b pmos [lindex $pmos_w $b] $driver_l bottom$b vref d$b]
     lappend bottoms bottom$b
     lappend gates d$b
 }
-row drivers_n n vss [concat vss $bottoms] $gates $drivers_n
-row drivers_p p vref $bottoms $gates $drivers_p
+
+# Gain bits, bit 3 first
+# Each bit's devices start at its own stretch of the block, so that the four bits share their track heights.
+# The chain's sizes set the gain units' timing (note "Gain units: timing against the T-switch").
+proc gain_group_x {b} {
+    global gain_x gain_pitch gain_bits
+    return [expr {$gain_x + ($gain_bits - 1 - $b) * $gain_pitch}]
+}
+set gain_n {}
+set gain_p {}
+set chain_p {}
+foreach key {bottom source_n source_p pass_bar pass drive drive_bar d track} { set slot($key) {} }
+for {set b [expr {$gain_bits - 1}]} {$b >= 0} {incr b -1} {
+    set x [gain_group_x $b]
+    set wn [lindex $nmos_w $b]
+    set wp [lindex $pmos_w $b]
+    foreach key [array names slot] { lappend slot($key) $key$b }
+    lappend gain_n [list at $x]
+    lappend gain_n [list driver_n$b nmos $wn $driver_l bottom$b source_n$b d$b]        ;# twice the former width
+    lappend gain_n [list enable_n$b nmos $wn $driver_l source_n$b vss drive$b]         ;# as wide as the driver
+    lappend gain_n [list pass_bar_n$b nmos 0.15 0.13 pass_bar$b vss track$b]           ;# minimum: acts as track rises
+    lappend gain_n [list pass_n$b nmos 0.3 0.13 pass$b vss pass_bar$b]                 ;# twice minimum: falls sharply
+    lappend gain_n [list drive_n$b nmos 0.15 0.13 drive$b vss pass$b]                  ;# minimum: acts as track rises
+    lappend gain_n [list drive_bar_n$b nmos 0.15 0.13 drive_bar$b vss drive$b]         ;# minimum: drive_bar falls last
+    lappend gain_n [list gate_n$b nmos 0.5 0.3 in bottom$b pass$b]                     ;# L 0.3 um for a low threshold
+    lappend gain_p [list at $x]
+    lappend gain_p [list driver_p$b pmos $wp $driver_l bottom$b source_p$b d$b]        ;# twice the former width
+    lappend gain_p [list enable_p$b pmos $wp $driver_l source_p$b vref drive_bar$b]    ;# as wide as the driver
+    lappend chain_p [list at $x]
+    lappend chain_p [list pass_bar_p$b pmos 0.15 2.0 pass_bar$b avdd track$b]          ;# long: pass_bar rises late
+    lappend chain_p [list pass_p$b pmos 0.15 0.13 pass$b avdd pass_bar$b]              ;# minimum: acts as track rises
+    lappend chain_p [list drive_p$b pmos 0.15 2.0 drive$b avdd pass$b]                 ;# long: drive rises late
+    lappend chain_p [list drive_bar_p$b pmos 0.15 0.13 drive_bar$b avdd drive$b]       ;# minimum: acts as track rises
+    lappend chain_p [list gate_p$b pmos 0.5 0.3 in bottom$b pass_bar$b]                ;# as its NMOS
+}
+
+# Rows
+# Both NMOS rows start at the bottom and both vref rows above them, so that their rails join straight across.
+# The gain PMOS in their own avdd well lie above the gain block's vref row. No two nets of the chain lie on
+# neighbouring tracks: coupling between two steps slows the chain, and a step coupled to an earlier one that
+# moves its way sets it off early, ahead of the T-switch. Empty entries are spare tracks between them.
+row drivers_n n vss 0.0 [concat vss $bottoms] $gates $drivers_n
+set ybase 0.0
+row gain_n n vss $gain_x \
+    [list $slot(pass_bar) $slot(bottom) $slot(pass) $slot(source_n) $slot(drive) in $slot(drive_bar)] \
+    [list $slot(track) $slot(d) $slot(pass_bar) {} $slot(pass) {} $slot(drive)] $gain_n
+set ybase [expr {max([dict get $rowinfo(drivers_n) ytop], [dict get $rowinfo(gain_n) ytop])}]
+set p_base $ybase
+row drivers_p p vref 0.0 $bottoms $gates $drivers_p
+set ybase $p_base
+row gain_p p vref $gain_x [list $slot(bottom) $slot(source_p)] [list $slot(d) $slot(drive_bar)] $gain_p
+set ybase [expr {max($ybase, [dict get $rowinfo(gain_p) difftop] + 0.4 + $well_space + 0.05)}]
+row chain_p p avdd $gain_x \
+    [list $slot(drive_bar) $slot(bottom) $slot(pass_bar) in $slot(pass) {} $slot(drive)] \
+    [list $slot(track) {} $slot(pass_bar) {} $slot(pass) {} $slot(drive)] $chain_p
+join_rails drivers_n gain_n
+join_rails drivers_p gain_p
 railtie drivers_n vss -0.3
-rect nwell -0.8 [expr {[dict get $rowinfo(drivers_p) yr] - 0.85}] \
-    [expr {[dict get $rowinfo(drivers_p) xend] + 0.8}] [expr {[dict get $rowinfo(drivers_p) difftop] + 0.4}]
+
+# Links from the gain block's bottom-plate trunks to the array's, above every row
+# They must end below the tie row's Metal4 stubs, 1.87 um above the array's lower edge.
+set rows_top [tcl::mathfunc::max [dict get $rowinfo(drivers_p) ytop] [dict get $rowinfo(chain_p) ytop]]
+for {set b 0} {$b < $gain_bits} {incr b} {
+    set link_y($b) [expr {$rows_top + 0.2 + $b * $row_pitch}]
+    set track_y(link,sd,bottom$b) $link_y($b)
+}
+if {$link_y([expr {$gain_bits - 1}]) + 0.145 > $array_base + 1.5} { error "the rows do not fit under the array" }
 
 # Array geometry
 # Sites run from row -1 to 16 and column -1 to 32; the outer ones are the dummy ring.
 set x_origin [expr {$centre_x - 15 * $pitch}]
-set y_origin [expr {$ybase + 1.0 + $half + 1.94 + $pitch}]
+set y_origin [expr {$array_base + 1.0 + $half + 1.94 + $pitch}]
 proc site_x {c} { global x_origin pitch; return [expr {$x_origin + $c * $pitch}] }
 proc site_y {r} {
     global y_origin pitch centre_gap
@@ -456,7 +567,12 @@ foreach net {0 1 2 3 4 5 6 7 8} {
             [expr {[tcl::mathfunc::max {*}$xs] + 0.145}] [expr {$yt + 0.1}]
         lappend ys $yt
     }
-    trunk bottom$net $trunk_x($net) $ys
+    if {$net < $gain_bits} {
+        trunk bottom$net bottom$net $trunk_x($net) {} [concat $ys $link_y($net)]
+        lappend track_x(link,sd,bottom$net) $trunk_x($net)
+    } else {
+        trunk bottom$net bottom$net $trunk_x($net) {drivers_n drivers_p} $ys
+    }
 }
 set ring_ys {}
 set centre_ys {}
@@ -480,25 +596,44 @@ for {set r -1} {$r <= 16} {incr r} {
         rect m3 [expr {min($x, $x1) - 0.145}] [expr {$yt - 0.1}] [expr {max($x, $x1) + 0.145}] [expr {$yt + 0.1}]
     }
 }
-trunk vss $trunk_x(vss) $centre_ys
+trunk vss vss $trunk_x(vss) drivers_n $centre_ys
 foreach x [list $ring_left $ring_right] {
     foreach yt $ring_ys { via via3 $x $yt }
     m4v $x [expr {[lindex $ring_ys 0] - 0.145}] [expr {[lindex $ring_ys end] + 0.145}]
 }
 
-# Gate trunks, left of the drivers
-for {set b 0} {$b <= 8} {incr b} {
-    trunk d$b [expr {-1.5 - 0.5 * $b}]
+# Gate trunks of bits 4 to 8, left of the drivers
+for {set b $gain_bits} {$b <= 8} {incr b} {
+    trunk d$b d$b [expr {-1.5 - 0.5 * ($b - $gain_bits)}] {drivers_n drivers_p}
 }
+
+# Trunks of the gain block
+# Each bit's trunks lie over its own stretch, so that its tracks stay clear of the next bit's on the same
+# heights, 1.5 um apart. Two nets of the chain side by side are two steps apart and move in opposite
+# directions, or have a static trunk between them. The bottom-plate trunk rises to the bit's link.
+set gain_rows {gain_n gain_p chain_p}
+for {set b 0} {$b < $gain_bits} {incr b} {
+    set x [expr {[gain_group_x $b] + 0.25}]
+    foreach net {pass bottom track drive d pass_bar drive_bar} {
+        if {$net eq "bottom"} {
+            trunk gain_bottom$b bottom$b $x $gain_rows $link_y($b)
+            lappend track_x(link,sd,bottom$b) $x
+        } else {
+            trunk $net$b $net$b $x $gain_rows
+        }
+        set x [expr {$x + 1.5}]
+    }
+}
+trunk in in [expr {$gain_x - 0.5}] $gain_rows
 draw_tracks
 
 # Ports
-for {set b 0} {$b <= 8} {incr b} {
-    lassign $trunks(d$b) x y0 y1
-    label_port "d\[$b\]" m4 $x [expr {($y0 + $y1) / 2.0}]
-}
+for {set b 0} {$b <= 8} {incr b} { label_trunk "d\[$b\]" d$b }
+for {set b 0} {$b < $gain_bits} {incr b} { label_trunk "track\[$b\]" track$b }
+label_trunk in in
 label_port vss m1 -0.45 [dict get $rowinfo(drivers_n) yr]
 label_port vref m1 -0.45 [dict get $rowinfo(drivers_p) yr]
+label_port avdd m1 [expr {$gain_x - 0.45}] [dict get $rowinfo(chain_p) yr]
 label_port top m6 [site_x 15] [site_y 7]
 
 # Magic's own rule check, for the log

@@ -6,7 +6,9 @@ module honsar_sar (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       comp,
+    input  logic [3:0] gain,
     output logic       sample,
+    output logic [3:0] track,
     output logic [8:0] pa,
     output logic [8:0] pb,
     output logic [8:0] na,
@@ -34,6 +36,7 @@ module honsar_sar (
         if (!rst_n) begin
             step      <= ResetCycle;
             sample    <= 1'b0;
+            track     <= '0;
             pa        <= '0;
             pb        <= '1;
             na        <= '0;
@@ -45,13 +48,16 @@ module honsar_sar (
             step <= step + 4'd1;
 
             // Track for five cycles
+            // The gain units track with sample, on the bits that the static gain code selects.
             if (step == ResetCycle) begin
                 sample <= 1'b1;
+                track  <= gain;
                 eoc    <= 1'b0;
             end
 
             if (step == LastTrack) begin
                 sample <= 1'b0;
+                track  <= '0;
             end
 
             // Keep the decision and switch the next bit

@@ -33,6 +33,43 @@ NMOS_WIDTH_TOP_UM = 2.4
 PMOS_WIDTH_MIN_UM = 0.3
 NMOS_WIDTH_MIN_UM = 0.15
 
+# Gain units: bits 0 to 3 track the input while their track line is high
+GAIN_BITS = 4
+
+# Devices of one gain bit, in the order that they act when track falls
+# Each row: kind, name, width and length in um (width None: the bit's driver width), gate, drain, source, bulk,
+# note.
+# The chain writes pass_bar, pass, drive and drive_bar in turn. The gate opens on pass_bar and pass, and the
+# enable devices close on drive and drive_bar, so each step waits for the one before it.
+GAIN_DEVICES = (
+    ("pmos", "Mpass_bar_p", 0.15, 2.0, "track[{bit}]", "pass_bar{bit}", "avdd", "avdd",
+     ("long on purpose: pass_bar rises late,", "the gate opens after the inner gate")),
+    ("nmos", "Mpass_bar_n", 0.15, 0.13, "track[{bit}]", "pass_bar{bit}", "vss", "vss",
+     ("minimum: acts as track rises,", "where the order does not matter")),
+    ("pmos", "Mpass_p", 0.15, 0.13, "pass_bar{bit}", "pass{bit}", "avdd", "avdd",
+     ("minimum: acts as track rises", "")),
+    ("nmos", "Mpass_n", 0.3, 0.13, "pass_bar{bit}", "pass{bit}", "vss", "vss",
+     ("twice minimum: pass falls sharply,", "ahead of the rise of drive")),
+    ("pmos", "Mdrive_p", 0.15, 2.0, "pass{bit}", "drive{bit}", "avdd", "avdd",
+     ("long on purpose: drive rises late,", "the enable closes after the gate opens")),
+    ("nmos", "Mdrive_n", 0.15, 0.13, "pass{bit}", "drive{bit}", "vss", "vss",
+     ("minimum: acts as track rises", "")),
+    ("pmos", "Mdrive_bar_p", 0.15, 0.13, "drive{bit}", "drive_bar{bit}", "avdd", "avdd",
+     ("minimum: acts as track rises", "")),
+    ("nmos", "Mdrive_bar_n", 0.15, 0.13, "drive{bit}", "drive_bar{bit}", "vss", "vss",
+     ("minimum: drive_bar falls last,", "after drive has risen")),
+    ("nmos", "Mgate_n", 0.5, 0.3, "pass{bit}", "in", "bottom{bit}", "vss",
+     ("gate: L=0.3u for low VT; at most 53 kohm", "(0.6 V, slow_cold), 8 units in 19 ns")),
+    ("pmos", "Mgate_p", 0.5, 0.3, "pass_bar{bit}", "in", "bottom{bit}", "avdd",
+     ("gate: as its NMOS; carries", "the inputs near 0.9 V")),
+    ("pmos", "Menable_p", None, 0.13, "drive_bar{bit}", "source_p{bit}", "vref", "vref",
+     ("enable: as wide as the driver, so the", "pair's rise settles as the driver did")),
+    ("nmos", "Menable_n", None, 0.13, "drive{bit}", "source_n{bit}", "vss", "vss",
+     ("enable: as wide as the driver; the", "pair's fall stays faster than its rise")),
+)
+GAIN_PITCH_X = 200
+GAIN_X = DRIVER_PMOS_X - len(GAIN_DEVICES) * GAIN_PITCH_X
+
 
 def width_um(bit, top_um, min_um):
     """Driver width for bit, scaled with its units and rounded to 10 nm."""
@@ -66,7 +103,11 @@ def build():
     sheet.add(text(f"511 units of cap_cmim {UNIT_SIDE_UM} um square, bit k of 2^k units. The layout's ring "
                    "of spare units has both plates on vss and is not drawn here.", -700, -320, 0.2))
     sheet.add(text("Input low puts a bit's bottom plates at vref, input high pulls them to vss.", -700, -300, 0.2))
-    ports = [("iopin", "top"), ("ipin", f"d[{BITS - 1}:0]"), ("iopin", "vref"), ("iopin", "vss")]
+    sheet.add(text("Gain units: while track[i] is high, bit i's bottom plates follow in and its driver is off. "
+                   "When track[i] falls, the gate opens after the T-switch's inner gate, and only then does the "
+                   "driver turn on.", -700, -280, 0.2))
+    ports = [("iopin", "top"), ("ipin", f"d[{BITS - 1}:0]"), ("iopin", "in"), ("ipin", f"track[{GAIN_BITS - 1}:0]"),
+             ("iopin", "vref"), ("iopin", "avdd"), ("iopin", "vss")]
     for index, (kind, net) in enumerate(ports):
         sheet.add(f"C {{{kind}.sym}} -1000 {-400 + 40 * index} 0 0 "
                   f"{{name=p{index + 1} lab={net}}}\n")
@@ -80,14 +121,31 @@ def build():
         y0 = row * PITCH_Y
 
         # Bottom-plate driver
-        pmos_width = width_um(bit, PMOS_WIDTH_TOP_UM, PMOS_WIDTH_MIN_UM)
-        nmos_width = width_um(bit, NMOS_WIDTH_TOP_UM, NMOS_WIDTH_MIN_UM)
+        # A gain bit's driver reaches its rails through the enable devices.
+        gain = bit < GAIN_BITS
+        pmos_width = round(width_um(bit, PMOS_WIDTH_TOP_UM, PMOS_WIDTH_MIN_UM) * (2 if gain else 1), 2)
+        nmos_width = round(width_um(bit, NMOS_WIDTH_TOP_UM, NMOS_WIDTH_MIN_UM) * (2 if gain else 1), 2)
         sheet.transistor("pmos", f"Mdriver_p{bit}", DRIVER_PMOS_X, y0, pmos_width, 0.13, control, bottom,
-                         "vref", "vref")
+                         f"source_p{bit}" if gain else "vref", "vref")
         sheet.transistor("nmos", f"Mdriver_n{bit}", DRIVER_NMOS_X, y0, nmos_width, 0.13, control, bottom,
-                         "vss", "vss")
+                         f"source_n{bit}" if gain else "vss", "vss")
         sheet.add(text(f"driver {bit}: width scaled with {units} units", DRIVER_PMOS_X - 40, y0 - 70, NOTE_SIZE))
         sheet.add(text("for a time constant near 5 ns at slow_cold", DRIVER_PMOS_X - 40, y0 - 55, NOTE_SIZE))
+        if gain:
+            sheet.add(text("gain bit: twice as wide, in series with its enable", DRIVER_PMOS_X - 40, y0 - 40,
+                           NOTE_SIZE))
+
+        # Gate from the input and the chain that times it
+        if gain:
+            for column, (kind, name, width, length, gate, drain, source, bulk, note) in enumerate(GAIN_DEVICES):
+                x = GAIN_X + column * GAIN_PITCH_X
+                if width is None:
+                    width = pmos_width if kind == "pmos" else nmos_width
+                sheet.transistor(kind, f"{name}{bit}", x, y0, width, length, gate.format(bit=bit),
+                                 drain.format(bit=bit), source.format(bit=bit), bulk)
+                for line, words in enumerate(note):
+                    if words:
+                        sheet.add(text(words, x - 40, y0 - 70 + 15 * line, NOTE_SIZE))
 
         # Unit capacitors
         sheet.add(text(f"bit {bit}: {units} x Cu, its binary weight", ARRAY_X - 20, y0 - 80, NOTE_SIZE))
@@ -106,13 +164,13 @@ def main():
     parser.add_argument("output", help="schematic to write, xschem/honsar_cdac_half.sch")
     arguments = parser.parse_args()
 
-    print(f"make_cdac: unit cap_cmim {UNIT_SIDE_UM} um square, {BITS} bits")
+    print(f"make_cdac: unit cap_cmim {UNIT_SIDE_UM} um square, {BITS} bits, {GAIN_BITS} of them gain bits")
     sheet = build()
     with open(arguments.output, "w") as handle:
         handle.write(HEADER)
         handle.writelines(sheet.lines)
     print(f"make_cdac: {sheet.capacitor_count} unit capacitors, "
-          f"{sheet.transistor_count} driver transistors, {sheet.label_count} labels")
+          f"{sheet.transistor_count} transistors, {sheet.label_count} labels")
     print(f"make_cdac: wrote {arguments.output}")
     if sheet.capacitor_count != 2 ** BITS - 1:
         print("make_cdac: wrong unit count", file=sys.stderr)

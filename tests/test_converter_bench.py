@@ -45,7 +45,7 @@ def ngspice(monkeypatch, tmp_path):
 
 def test_clean_run_keeps_the_relaxed_tolerance(ngspice, tmp_path):
     fake = ngspice(0)
-    table = converter_bench.run_sine(tmp_path, "adc_run", 8, 15, 0.85, 21.875e3)
+    table = converter_bench.run_sine(tmp_path, "adc_run", 8, 15, 5, 0.85, 21.875e3)
     assert table == tmp_path / "adc_run.dat" and table.is_file()
     assert len(fake.decks) == 1
     assert ".option reltol=0.001" in fake.decks[0]
@@ -54,7 +54,7 @@ def test_clean_run_keeps_the_relaxed_tolerance(ngspice, tmp_path):
 
 def test_stopped_run_is_repeated_in_a_new_ngspice_with_shorter_steps(ngspice, tmp_path, capsys):
     fake = ngspice(1)
-    table = converter_bench.run_sine(tmp_path, "long_record", 64, 15, 0.85, 21.875e3)
+    table = converter_bench.run_sine(tmp_path, "long_record", 64, 15, 5, 0.85, 21.875e3)
     assert table.is_file() and len(fake.decks) == 2
     assert ".option reltol=0.001" in fake.decks[1] and "tran 2n 0.000321875 0 2e-09\n" in fake.decks[1]
     assert "Timestep too small" in (tmp_path / "long_record_first.log").read_text()
@@ -64,5 +64,5 @@ def test_stopped_run_is_repeated_in_a_new_ngspice_with_shorter_steps(ngspice, tm
 def test_run_stopped_twice_fails(ngspice, tmp_path):
     ngspice(2)
     with pytest.raises(MeasurementError, match="failed twice"):
-        converter_bench.run_held_inputs(tmp_path, [0.1, -0.1], 15)
+        converter_bench.run_held_inputs(tmp_path, [0.1, -0.1], 15, 5)
     assert not (tmp_path / "held.dat").exists()

@@ -39,7 +39,7 @@ def test_every_other_element_kept():
     devices = [line for line in text.splitlines() if line.startswith("X")]
     assert devices[:4] == [line for line in SMALL.splitlines() if line.startswith("X")][:4]
     assert all(line.endswith(" pre_layout=0") for line in devices if "_mos " in line)
-    assert ".subckt honsar_cdac_half d[0] d[1] vss vref top" in text
+    assert ".subckt honsar_cdac_half d[0] d[1] track[0] in vss vref avdd top" in text
 
 
 def test_zero_share_keeps_the_value():

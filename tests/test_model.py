@@ -23,11 +23,17 @@ def binary_halves():
 
 
 def ideal(**changes):
-    """A converter with 2 Cu of parasitic a side, so that every step is exact, and no offset or noise."""
+    """A converter with 2 Cu of parasitic a side, so that every step is exact, and no offset or noise.
+
+    Without a sampled capacitance of its own, each side samples on all of its top plate, as with gain code 0.
+    """
     figures = {"vref_v": 0.9, "halves_f": binary_halves(), "parasitic_f": (2 * UNIT_F, 2 * UNIT_F), "offset_v": 0.0,
                "noise_v": 0.0, "temperature_k": 300.0, "switch_v": np.array([0.0, 0.9]),
                "switch_ohm": np.array([1000.0, 1000.0]), "hold_v": np.array([0.0, 0.9]), "hold_error_v": np.zeros(2)}
-    return model.parameters_from(figures | changes)
+    figures |= changes
+    if "sampled_f" not in changes:
+        figures["sampled_f"] = tuple(np.asarray(figures["halves_f"]).sum(axis=(1, 2)) + np.asarray(figures["parasitic_f"]))
+    return model.parameters_from(figures)
 
 
 def mid_rail_peak(peak_ohm):
@@ -154,6 +160,33 @@ def test_parasitic_factor_of_two_is_seen():
     assert span[4] / span[2] == pytest.approx(1024 / 1026, abs=2e-5)
 
 
+def held_codes(parameters, levels_v):
+    """Model codes of held differential inputs, one a conversion, sampled through the switch."""
+    instants = 5e-6 * (1 + np.arange(len(levels_v)))
+
+    def level(time):
+        return np.asarray(levels_v)[np.clip(np.searchsorted(instants, time), 0, len(levels_v) - 1)]
+
+    def positive(time):
+        return 0.45 + level(time) / 2
+
+    def negative(time):
+        return 0.45 - level(time) / 2
+    return model.convert(parameters, model.sample(parameters, positive, negative, instants))
+
+
+def test_gain_units_restore_the_steps():
+    """Cp of 7 units shortens every step by 1024 / 1029; 5 gain units sample on 1024 units and put it right."""
+    codes = np.array([40, 200, 511, 512, 800, 983])
+    levels = (codes - 511.5) * 1.8 / 1024
+    short = ideal(parasitic_f=(7 * UNIT_F, 7 * UNIT_F))
+    mended = ideal(parasitic_f=(7 * UNIT_F, 7 * UNIT_F), sampled_f=(1024 * UNIT_F, 1024 * UNIT_F))
+    without, with_units = held_codes(short, levels), held_codes(mended, levels)
+    print(f"codes without gain units {without}, with five {with_units}")
+    assert np.array_equal(with_units, codes)
+    assert without[-1] - codes[-1] == 2 and without[0] - codes[0] == -2
+
+
 def test_tracking_capacitance_factor_of_two_is_seen():
     """The harmonics of the lag grow with the time constant, so with the capacitance."""
     voltage, resistance = mid_rail_peak(6000.0)
@@ -268,7 +301,8 @@ def test_mismatch_of_a_bad_sigma_or_count_fails():
 # Parameters that are missing or garbled
 
 def good_figures():
-    return {"vref_v": 0.9, "halves_f": binary_halves(), "parasitic_f": (2 * UNIT_F, 2 * UNIT_F), "offset_v": 0.0,
+    return {"vref_v": 0.9, "halves_f": binary_halves(), "parasitic_f": (2 * UNIT_F, 2 * UNIT_F),
+            "sampled_f": (1024 * UNIT_F, 1024 * UNIT_F), "offset_v": 0.0,
             "noise_v": 0.2e-3, "temperature_k": 300.0, "switch_v": [0.0, 0.9], "switch_ohm": [500.0, 600.0],
             "hold_v": [0.0, 0.45, 0.9], "hold_error_v": [0.5e-3, 0.3e-3, 0.5e-3]}
 
@@ -284,7 +318,8 @@ def test_missing_parameter_fails(name):
 @pytest.mark.parametrize("name, value", [
     ("vref_v", float("nan")), ("vref_v", "0.9"), ("vref_v", -0.9), ("noise_v", -1e-3), ("offset_v", float("inf")),
     ("temperature_k", None), ("halves_f", np.ones((2, 2, 8))), ("halves_f", "many"), ("parasitic_f", (1e-15,)),
-    ("parasitic_f", (-1e-15, 1e-15)), ("switch_v", [0.9, 0.0]), ("switch_ohm", [500.0]),
+    ("parasitic_f", (-1e-15, 1e-15)), ("sampled_f", (1024 * UNIT_F,)), ("sampled_f", (0.0, 1024 * UNIT_F)),
+    ("sampled_f", (1024 * UNIT_F, 1026 * UNIT_F)), ("switch_v", [0.9, 0.0]), ("switch_ohm", [500.0]),
     ("switch_ohm", [500.0, float("nan")]), ("hold_v", [0.0, 0.0, 0.9]), ("hold_error_v", [0.5e-3, None, 0.5e-3])])
 def test_garbled_parameter_fails(name, value):
     with pytest.raises(MeasurementError):

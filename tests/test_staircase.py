@@ -93,3 +93,45 @@ def test_command_without_clock_fails(tmp_path):
 
 def test_command_on_missing_record_fails(tmp_path):
     assert staircase.main([str(tmp_path / "none.dat")]) == 1
+
+
+# Bisection of a noiseless comparator
+
+@pytest.mark.parametrize("trip", [-1.53e-3, -0.2e-3, 0.0, 0.04e-3, 0.71e-3, 1.59e-3])
+def test_bisection_inside_the_window(trip):
+    found, probes = staircase.bisect_trip(lambda level: int(level > trip), -1.6e-3, 1.6e-3, 0.1e-3)
+    print(f"trip {trip * 1e3:+.3f} mV found at {found * 1e3:+.4f} mV in {probes} probes")
+    assert abs(found - trip) <= 0.05e-3 + 1e-12
+    assert probes <= 6
+
+
+@pytest.mark.parametrize("trip", [-4.1e-3, -1.65e-3, 1.7e-3, 5.3e-3])
+def test_bisection_moves_to_a_trip_outside(trip):
+    found, _ = staircase.bisect_trip(lambda level: int(level > trip), -1.6e-3, 1.6e-3, 0.1e-3)
+    assert abs(found - trip) <= 0.05e-3 + 1e-12
+
+
+def test_bisection_sign_and_scale():
+    """A swapped sign or a factor of two in the levels shows in the trip."""
+    found, _ = staircase.bisect_trip(lambda level: int(level > 0.8e-3), -1.6e-3, 1.6e-3, 0.1e-3)
+    swapped, _ = staircase.bisect_trip(lambda level: int(-level < -0.8e-3), -1.6e-3, 1.6e-3, 0.1e-3)
+    doubled, _ = staircase.bisect_trip(lambda level: int(2 * level > 0.8e-3), -1.6e-3, 1.6e-3, 0.1e-3)
+    assert found == pytest.approx(0.8e-3, abs=0.05e-3 + 1e-12)
+    assert swapped == pytest.approx(0.8e-3, abs=0.05e-3 + 1e-12)
+    assert doubled == pytest.approx(0.4e-3, abs=0.05e-3 + 1e-12)
+
+
+def test_bisection_beyond_its_moves_fails():
+    with pytest.raises(MeasurementError, match="beyond"):
+        staircase.bisect_trip(lambda level: int(level > 50e-3), -1.6e-3, 1.6e-3, 0.1e-3, moves=4)
+
+
+@pytest.mark.parametrize("decision", [None, 2, "1"])
+def test_bisection_garbled_decision_fails(decision):
+    with pytest.raises(MeasurementError, match="neither"):
+        staircase.bisect_trip(lambda level: decision, -1.6e-3, 1.6e-3, 0.1e-3)
+
+
+def test_bisection_bad_window_fails():
+    with pytest.raises(MeasurementError):
+        staircase.bisect_trip(lambda level: 1, 1e-3, -1e-3, 0.1e-3)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import trim, trim_codes
-from honsar.comparator_bench import bracket, find_trip
+from honsar.comparator_bench import find_trip
 from honsar.waveforms import MeasurementError
 
 STEP = 1.2e-3
@@ -68,41 +68,31 @@ def test_not_finite_trip_fails():
         trim_codes.carry_steps(trips)
 
 
-def test_bracket():
-    assert bracket([0, 0, 0]) == "above"
-    assert bracket([1, 1, 1]) == "below"
-    assert bracket([0, 0, 1]) == "inside"
-    assert bracket([0, 1, 0, 1]) == "inside"
-    assert bracket([1, 0, 0, 1]) == "below"
-    assert bracket([0, 1, 1, 0]) == "above"
-    assert bracket([1, 0, 1, 0]) == "noisy"
-    with pytest.raises(MeasurementError):
-        bracket([0, 2, 1])
-    with pytest.raises(MeasurementError):
-        bracket([1])
-
-
 class Ideal:
-    """A comparator without noise whose trip point at each code is known."""
+    """A comparator whose trip point at each code is known, with seeded gaussian noise at its input when given."""
 
-    def __init__(self, trips):
+    def __init__(self, trips, sigma_v=0.0, seed=0):
         self.trips = trips
-        self.staircases = 0
+        self.sigma_v, self.generator = sigma_v, np.random.default_rng(seed)
+        self.probes = 0
 
-    def staircase(self, lowest_v, step_v, levels, code):
-        self.staircases += 1
-        found = lowest_v + step_v * np.arange(1, levels)
-        return found, (found > self.trips[code]).astype(int)
+    def add_noise(self, sigma_v):
+        self.sigma_v = sigma_v
+
+    def decide(self, code, level_v):
+        self.probes += 1
+        noise = self.generator.normal(0, self.sigma_v) if self.sigma_v else 0.0
+        return int(level_v + noise > self.trips[code])
 
 
 @pytest.mark.parametrize("shift", [0.0, 4e-3, -4e-3])
-def test_search_finds_a_known_trip_also_outside_the_first_staircase(shift, capsys):
+def test_search_finds_a_known_trip_also_outside_the_first_window(shift, capsys):
     trips = linear()
     trips[16] += shift
     comparator = Ideal(trips)
     found = find_trip(comparator, 16, -0.5 * STEP, **trim_codes.INNER_SEARCH)
-    assert found == pytest.approx(trips[16], abs=trim_codes.INNER_SEARCH["fine_step_v"] / 2 + 1e-12)
-    assert comparator.staircases >= (3 if shift else 2)
+    assert found == pytest.approx(trips[16], abs=trim_codes.INNER_SEARCH["resolution_v"] / 2 + 1e-12)
+    assert comparator.probes >= (6 if shift else 5)
 
 
 def test_whole_measurement_prints_its_figures(capsys):
@@ -115,28 +105,16 @@ def test_whole_measurement_prints_its_figures(capsys):
     assert float(printed["trip_code0_mv"]) == pytest.approx(15.5 * STEP * 1e3, abs=0.1)
 
 
-class Noisy(Ideal):
-    """A comparator whose decisions carry seeded gaussian noise at its input."""
-
-    def __init__(self, trips, sigma_v, seed):
-        super().__init__(trips)
-        self.sigma_v, self.generator = sigma_v, np.random.default_rng(seed)
-
-    def staircase(self, lowest_v, step_v, levels, code):
-        self.staircases += 1
-        found = lowest_v + step_v * np.arange(1, levels)
-        noise = self.generator.normal(0, self.sigma_v, found.size)
-        return found, (found + noise > self.trips[code]).astype(int)
-
-
-def test_noisy_residual_search_holds_its_trip():
-    # The trim bench's search with 0.3 mV rms of noise, the most that fast_hot gives, on 200 residuals
-    # The estimate it starts from is off by up to 1 mV either way, as a count of none or all can leave it.
-    errors = []
+def test_residual_bisection_holds_its_trip():
+    # The trim bench's bisection on 200 residuals, with the noise of the counts left on the comparator
+    # The estimate it starts from is off by up to 2 mV either way, more than a count of none or all leaves.
+    errors, probes = [], []
     for seed in range(200):
         residual = (seed % 21 - 10) * 0.1e-3
-        estimate = residual + (seed % 5 - 2) * 0.5e-3
-        comparator = Noisy({15: residual}, 0.3e-3, seed)
+        estimate = residual + (seed % 9 - 4) * 0.5e-3
+        comparator = Ideal({15: residual}, 0.3e-3, seed)
         errors.append(trim.residual_trip(comparator, 15, estimate) - residual)
-    assert np.max(np.abs(errors)) < 0.6e-3
-    assert abs(np.mean(errors)) < 0.05e-3
+        probes.append(comparator.probes)
+    print(f"largest error {np.max(np.abs(errors)) * 1e3:.3f} mV, {np.mean(probes):.1f} decisions on average")
+    assert np.max(np.abs(errors)) <= trim.RESOLUTION_V / 2 + 1e-12
+    assert np.max(probes) <= 12 and np.mean(probes) <= 7

@@ -6,14 +6,14 @@ The weak-inversion input pair is what sets the comparator apart. The loads' offs
 
 ```
  vinp ──[T-switch]──┬── topp ─────────┐                  trim[4:0]
-          vcm ┘     │                 │                      │
-   DAC, P side (halves a, b)          ├──► preamplifier ──► trim DAC ──► StrongARM ──► SR latch ──► comp, valid
-         drivers on vref              │    (tail mirror from ibias)          ▲
+   │      vcm ┘     │                 │                      │
+   └──► DAC, P side (halves a, b)     ├──► preamplifier ──► trim DAC ──► StrongARM ──► SR latch ──► comp, valid
+        gain units of half a track    │    (tail mirror from ibias)          ▲
  vinn ──[T-switch]──┬── topn ─────────┘                                      │
-          vcm ┘     │                          vref ──► vcm divider        clk ──► clock buffer ──► clk_logic
-   DAC, N side (halves a, b)                                                            │
+   │      vcm ┘     │                          vref ──► vcm divider        clk ──► clock buffer ──► clk_logic
+   └──► DAC, N side (halves a, b)                                                       │
               ▲                                                                         ▼
-              └──────────── pa, pb, na, nb, sample ◄──────────── SAR logic ◄──── comp
+              └───── pa, pb, na, nb, sample, track[3:0] ◄──── SAR logic ◄──── comp, gain[3:0]
 ```
 
 ## Results
@@ -160,12 +160,13 @@ Two longer runs stay outside CI, and their results are recorded in `doc/`:
 | `clk` | in | 3.2 MHz clock, 16 cycles a conversion |
 | `trim4` to `trim0` | in | Static trim code, code 15 or 16 at mid-scale |
 | `sample` | in | Track while high, from the SAR logic |
+| `track3` to `track0` | in | Gain units of bits 3 to 0 of each side's half a follow the input pin while high, from the SAR logic |
 | `pa8`..`pa0`, `pb8`..`pb0`, `na8`..`na0`, `nb8`..`nb0` | in | DAC driver inputs. A 1 on an a input pulls that half to vss, a 0 on a b input lifts it to vref |
 | `comp`, `valid` | out | Decision (1 when the held vinp is above vinn) and its valid flag |
 | `clk_logic` | out | Buffered clock for the SAR logic |
 | `avdd`, `vss` | supply | 1.08 V to 1.32 V |
 
-The SAR logic `honsar_sar` has the inputs `clk`, `rst_n` and `comp`, and drives `sample`, the DAC inputs, `data[9:0]` and `eoc`. It acts on the falling clock edge. The input is tracked for 5 cycles, 10 decisions follow, and one cycle returns the DAC to reset. The code is offset binary, 512 at zero input, and `eoc` is high for the cycle after the last decision.
+The SAR logic `honsar_sar` has the inputs `clk`, `rst_n`, `comp` and the static gain code `gain[3:0]`, and drives `sample`, `track[3:0]`, the DAC inputs, `data[9:0]` and `eoc`. It acts on the falling clock edge. The input is tracked for 5 cycles, 10 decisions follow, and one cycle returns the DAC to reset. Each `track[i]` is high with `sample` where `gain[i]` is set. The code is offset binary, 512 at zero input, and `eoc` is high for the cycle after the last decision.
 
 ## Layout of the project
 
