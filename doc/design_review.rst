@@ -160,3 +160,38 @@ The table gives each case, its severity, what was done about it, and the test or
      - high
      - ``make test`` runs the six configurations side by side, and ``.ci/run`` samples the CPU time of every bench and check from ``/proc`` and prints it as a table. No sample, corner or row was dropped, and the trim bench was not cut: its counts now carry the latch's noise term as well (Q3), and the whole still fits with room to spare. The flow of the SAR logic had to be kept from inheriting the side-by-side ``make -j`` (``doc/notes/flow_make_flags.md``).
      - ``.ci/run``, which prints its wall and CPU time and the table; the CI run of commit 926a9dc took 19 min 30 s and 136.0 CPU-minutes on 8 cores, of which the trim bench 56 and ``adc_dc`` 18, and that of commit 91734dc 21 min 26 s and 135.6 CPU-minutes; the README's bench table gives each bench's share.
+
+Review of the drawn converter and of the gain units
+---------------------------------------------------
+
+The drawn converter was read as a review of its own, and the plan's section on the DAC's range was reviewed by one reviewer who had only the specification and the changed plan. Its cases S1 and S2 are not the S1 to S3 of the first plan above. The gain code was built from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - S1
+     - Since the DAC was drawn, its top-plate parasitic reads 6.0 to 7.6 units against the 2 that a binary DAC without a dummy needs, so every step is 0.39% to 0.55% short, ``function_typical`` read 2.34 LSB, ``sndr`` 56.05 dB at fast_hot, and the fault on the T-switch's outer NMOS no longer counted.
+     - high
+     - Gain units: bits 0 to 3 of each side's half a follow the input pin while their ``track`` line is high, so they hold no input charge, and the static gain code ``gain[3:0]`` takes 0 to 15 units out of the sampled capacitance. ``dac_step`` reads the gain as the input sees it, and every converter bench finds the code at its own corner from the gain at codes 0 and 15 before it converts. The order of the switch-off (inner gate, then gain gate, then driver) is shown in ``doc/notes/gain_unit_timing.md``, on the schematic and on the extracted half.
+     - Rows ``dac_gain_error_low`` and ``dac_gain_error_high`` of ``dac_step``, ``function_typical`` of ``adc_run``, ``dc_accuracy`` of ``adc_dc`` and ``sndr`` of ``model``, each at the code found at its corner; the fault ``tgate_outer_nmos_width``; ``tests/test_gain_step.py`` and ``tests/test_model.py`` (gain units restore the steps).
+   * - S2
+     - A clean-clone ``.ci/run`` took 300.8 CPU-minutes on a second 8-core machine, where the same benches took 135.6 here, so a 2-core machine of that speed would pass CI's 120-minute limit.
+     - high
+     - The comparator's trips are read by a noiseless bisection (trim residual, trim carries, resolve time, the model's trips and ``adc_dc``'s trip), the noise record takes steps of 0.5 ns, and ``tracking``, ``vcm_load`` and ``clock_edges`` take longer largest steps; each cut was checked against the figures of the shorter one, and no sample, corner or row was dropped. The gain units add 192 devices to the converter's four halves, which doubles the time of every run that holds the DAC. The budget of 100 CPU-minutes where ``comparator_offset`` takes 14 is not met; ``signoff/pending`` lists it as ``ci_cpu_budget`` with the table and the attempts (``doc/notes/ci_cpu_budget.md``).
+     - ``.ci/run``, which prints its wall and CPU time and the CPU table by bench; the README's bench table.
+   * - G1
+     - No fixed count of gain units holds ±0.05% over the corners, and about 90 fF more appeared on the top plate at slow_cold than at tt, which no device obviously explained.
+     - high
+     - A 4-bit gain code in steps of one unit, found at each corner. The slow_cold excess is no device: the old bench's operating point failed at slow_cold and ngspice's transient fallback left the reference bypass short, so vref was 2.2 mV low when bit 8 moved (``doc/notes/dac_cp_slow_cold.md``). The gain run now checks that vref has settled at the sampling instant and fails where it has not.
+     - ``dac_step`` at every corner at the code found there; ``tests/test_gain_step.py`` (an unsettled reference fails).
+   * - G2
+     - Cp rests on Magic's fringe of TopMetal1 to the substrate, so the chip's Cp may be as low as the 2.85 units outside the DAC, where five fixed gain units would leave +0.41% of gain.
+     - high
+     - The gain code covers Cp from 2 to 17 units. The datasheet gives the code that a Cp of 2.85 units needs at each corner, read from the corner's gain at codes 0 and 15. ``honsar/gain_trim.py`` picks the code on the tester from conversions of a known input of both signs at two gain codes.
+     - ``tests/test_gain_trim.py`` (known gains of both signs, noisy codes equal and unequal in both orders, truncated and garbled records); the datasheet's gain table, from ``dac_step``.

@@ -101,7 +101,7 @@ Every leaf cell of the analog macro is drawn by one Magic Tcl script under `layo
 | Cell | Size | Drawn as | Configuration and row | Extraction |
 |---|---|---|---|---|
 | `honsar_comparator` | 47.6 um × 128.2 um | preamplifier, trim DAC, StrongARM and SR latch in rows; the input pair a cross-quad | `honsar_comparator.toml`, `resolve_time` | Magic, C only |
-| `honsar_cdac_half` | 239.9 um × 162.7 um | 511 units of 5 um in a 16 × 32 array about its centre, a ring of dummies, nine drivers in a row below | `honsar_cdac_half.toml`, `dac_weight_error` | the project's own: Magic's, less the share over the MIMs (under 2 s) |
+| `honsar_cdac_half` | 239.9 um × 162.7 um | 511 units of 5 um in a 16 × 32 array about its centre, a ring of dummies, the drivers of bits 4 to 8 in rows below and beside them the gain units' gates, timing chains and tri-stated drivers of bits 0 to 3 | `honsar_cdac_half.toml`, `dac_weight_error` | the project's own: Magic's, less the share over the MIMs (under 2 s) |
 | `honsar_tgate` | 11.3 um × 51.1 um | the switch devices in fingers under 12 um, each switch PMOS in an n-well of its own on the middle node | `honsar_tgate.toml`, `tgate_tracking_harmonics` | Magic, C only |
 | `honsar_vcm` | 81.8 um × 35.9 um | eight rhigh segments of 30 um in one row with a dummy at each end, and two cmim of 30 um | `honsar_vcm.toml`, `vcm_error` | Magic, C only |
 | `honsar_clkbuf` | 6.7 um × 13.3 um | one row of three inverters | `honsar_clkbuf.toml`, `clock_edge` | Magic, C only |
@@ -112,7 +112,7 @@ The comparator holds, from the bottom, the logic rows (SR latch, StrongARM and t
 
 ![Drawn DAC half](doc/honsar_cdac_half_layout.png)
 
-The DAC half is the leaf of the DAC: each side is two instances of it, so one extraction serves all four halves. Every bit lies about the array's centre, bit 0 beside it, with one inner dummy. The bottom-plate buses run on Metal3 under each row and Metal4 stubs and trunks, under the Metal5 bottom plates; the top plate is a TopMetal1 grid of row strips joined by two column strips. The ring dummies have both plates on vss and only a small TopMetal1 patch on their far side, so that they do not face the edge units' top plates. Magic's extraction gives TopMetal1 over a MIM a fringe to the substrate that the MIM's electrodes shield on the chip, so both configurations simulate `build/extracted_own/honsar_cdac_half.spice`, Magic's netlist less that share, which `scripts/extract_cdac_half.py` measures on a copy whose MIMs read as plain Metal5 (9 fF of 72 fF a half). Even so the top-plate parasitic reads 6 to 7.6 units against the 2 that the DAC's gain needs, which `signoff/pending` lists with its analysis.
+The DAC half is the leaf of the DAC: each side is two instances of it, so one extraction serves all four halves. Every bit lies about the array's centre, bit 0 beside it, with one inner dummy. The bottom-plate buses run on Metal3 under each row and Metal4 stubs and trunks, under the Metal5 bottom plates; the top plate is a TopMetal1 grid of row strips joined by two column strips. The ring dummies have both plates on vss and only a small TopMetal1 patch on their far side, so that they do not face the edge units' top plates. Magic's extraction gives TopMetal1 over a MIM a fringe to the substrate that the MIM's electrodes shield on the chip, so both configurations simulate `build/extracted_own/honsar_cdac_half.spice`, Magic's netlist less that share, which `scripts/extract_cdac_half.py` measures on a copy whose MIMs read as plain Metal5 (9 fF of 72 fF a half). Even so the top-plate parasitic reads 5 to 6.8 units as the input sees it, against the 2 that a binary DAC without a dummy needs, and the gain units take the excess out (section Gain code). The gain units' devices sit in three rows to the right of the drivers, below the array, which did not move; their timing chains run on tracks that never neighbour each other, since the first layout's coupling made the chain eight times slower than the schematic (`doc/notes/gain_chain_wire_coupling.md`).
 
 ![Drawn T-switch](doc/honsar_tgate_layout.png) ![Drawn divider](doc/honsar_vcm_layout.png) ![Drawn clock buffer](doc/honsar_clkbuf_layout.png)
 
