@@ -179,12 +179,12 @@ The drawn converter was read as a review of its own, and the plan's section on t
      - Since the DAC was drawn, its top-plate parasitic reads 6.0 to 7.6 units against the 2 that a binary DAC without a dummy needs, so every step is 0.39% to 0.55% short, ``function_typical`` read 2.34 LSB, ``sndr`` 56.05 dB at fast_hot, and the fault on the T-switch's outer NMOS no longer counted.
      - high
      - Gain units: bits 0 to 3 of each side's half a follow the input pin while their ``track`` line is high, so they hold no input charge, and the static gain code ``gain[3:0]`` takes 0 to 15 units out of the sampled capacitance. ``dac_step`` reads the gain as the input sees it, and every converter bench finds the code at its own corner from the gain at codes 0 and 15 before it converts. The order of the switch-off (inner gate, then gain gate, then driver) is shown in ``doc/notes/gain_unit_timing.md``, on the schematic and on the extracted half.
-     - Rows ``dac_gain_error_low`` and ``dac_gain_error_high`` of ``dac_step``, ``function_typical`` of ``adc_run``, ``dc_accuracy`` of ``adc_dc`` and ``sndr`` of ``model``, each at the code found at its corner; the fault ``tgate_outer_nmos_width``; ``tests/test_gain_step.py`` and ``tests/test_model.py`` (gain units restore the steps).
+     - Rows ``dac_gain_error_low`` and ``dac_gain_error_high`` of ``dac_step`` (-0.003% to +0.017%), ``function_typical`` of ``adc_run`` (0.70 LSB), ``dc_accuracy`` of ``adc_dc`` (1 LSB) and ``sndr`` of ``model`` (60.37 dB at fast_hot), each at the code found at its corner, in the CI run of commit d0f1daf; the width slip aimed at ``tracking_harmonics`` (caught, 0.60 mV at slow_cold), while its entry aimed at ``sndr`` stays open, since the restored range leaves ``sndr`` at 57.97 dB with the slip; ``tests/test_gain_step.py`` and ``tests/test_model.py`` (gain units restore the steps).
    * - S2
      - A clean-clone ``.ci/run`` took 300.8 CPU-minutes on a second 8-core machine, where the same benches took 135.6 here, so a 2-core machine of that speed would pass CI's 120-minute limit.
      - high
-     - The comparator's trips are read by a noiseless bisection (trim residual, trim carries, resolve time, the model's trips and ``adc_dc``'s trip), the noise record takes steps of 0.5 ns, and ``tracking``, ``vcm_load`` and ``clock_edges`` take longer largest steps; each cut was checked against the figures of the shorter one, and no sample, corner or row was dropped. The gain units add 192 devices to the converter's four halves, which doubles the time of every run that holds the DAC. The budget of 100 CPU-minutes where ``comparator_offset`` takes 14 is not met; ``signoff/pending`` lists it as ``ci_cpu_budget`` with the table and the attempts (``doc/notes/ci_cpu_budget.md``).
-     - ``.ci/run``, which prints its wall and CPU time and the CPU table by bench; the README's bench table.
+     - The comparator's trips are read by a noiseless bisection (trim residual, trim carries, resolve time, the model's trips and ``adc_dc``'s trip), the noise record takes steps of 0.5 ns, and ``tracking``, ``vcm_load`` and ``clock_edges`` take longer largest steps; each cut was checked against the figures of the shorter one, and no sample, corner or row was dropped. The gain units add 192 devices to the converter's four halves, which doubles the time of every run that holds the DAC. The budget of 100 CPU-minutes where ``comparator_offset`` takes 14 is not met: the CI run of commit d0f1daf took 150.2 CPU-minutes, where ``comparator_offset`` took 13.1. ``signoff/pending`` lists it as ``ci_cpu_budget`` with the table and three recorded attempts (``doc/notes/ci_cpu_budget.md``).
+     - ``.ci/run``, which prints its wall and CPU time and the CPU table by bench (24 min 43 s and 150.2 CPU-minutes in the run of commit d0f1daf); the README's bench table.
    * - G1
      - No fixed count of gain units holds ±0.05% over the corners, and about 90 fF more appeared on the top plate at slow_cold than at tt, which no device obviously explained.
      - high

@@ -56,7 +56,7 @@ def offsets(run, output):
     after = []
     for number in range(1, SAMPLES + 1):
         text = records(run, "trim", f"slow_cold_sample_{number}", "command.log")
-        trips = re.findall(r"residual staircase about \S+ mV, trip (\S+) mV", text)
+        trips = re.findall(r"residual bisection about \S+ mV in \d+ decisions, trip (\S+) mV", text)
         if len(trips) != 1:
             raise SystemExit(f"plot_datasheet: trim sample {number} has {len(trips)} residual lines, not 1")
         after.append(float(trips[0]))
