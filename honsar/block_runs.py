@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from honsar import gain_trim
+from honsar import gain_trim, model
 from honsar.comparator_bench import ROOT, comparator_levels, environment
 from honsar.comparator_noise import noise_terms
 from honsar.conversion import PERIOD_S
@@ -622,11 +622,6 @@ def dac_figures(folder, log):
     return halves, parasitic, {"unit_f": unit_f, "unit_sigma": unit_sigma, "units": units, "capacitor": capacitor}
 
 
-# Sampled share above one
-# At gain code 0 the share is one but for the run's own errors, a few parts in 1e5 on the schematic.
-SHARE_TOLERANCE = 1e-3
-
-
 def sampled_capacitance(folder, gain_code, side_f, levels, held, log):
     """Capacitance of each side that holds the input's charge at a gain code, from a sampled known input.
 
@@ -637,7 +632,7 @@ def sampled_capacitance(folder, gain_code, side_f, levels, held, log):
     half = step.input_v / 2
     switch_error = np.interp(0.45 + half, levels, held) - np.interp(0.45 - half, levels, held)
     share = (step.held_v - switch_error) / step.input_v
-    if not 0 < share <= 1 + SHARE_TOLERANCE:
+    if not 0 < share <= 1 + model.SAMPLED_TOLERANCE:
         raise MeasurementError(f"the sampled share of the top plate, {share:.5f} at gain code {gain_code}, is not "
                                "above zero and at most one")
     log(f"gain code {gain_code}: held {step.held_v * 1e3:.3f} mV of {step.input_v * 1e3:.3f} mV with "
